@@ -1,0 +1,59 @@
+"""Reading figures and records that a bench printed into its run log."""
+
+import os
+import re
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
+
+
+class BenchOutputError(RuntimeError):
+    """The bench's output is missing, incomplete or not what we expect."""
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchOutputError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchOutputError(f"{path} does not exist")
+    return path.read_text(errors="replace")
+
+
+def figures(text):
+    """Every 'name = number' line, the last value of each name winning."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchOutputError("not printed by the bench: " + ", ".join(missing))
+    return [values[name] for name in names]
+
+
+def records(text, tag, width):
+    """Lines 'TAG n1 n2 ...' with exactly `width` numbers after the tag."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        if len(fields) != width + 1:
+            raise BenchOutputError(f"'{line.strip()}' has {len(fields) - 1} fields, not {width}")
+        try:
+            rows.append([float(field) for field in fields[1:]])
+        except ValueError as error:
+            raise BenchOutputError(f"'{line.strip()}' is not numeric") from error
+    return rows

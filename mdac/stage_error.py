@@ -1,0 +1,55 @@
+"""Whole-stage error: rebuild the input from the code and the residue, as an ideal back end would."""
+
+import sys
+
+import numpy as np
+
+from mdac.runlog import BenchOutputError, figures, read_text, records, run_dir
+
+FULL_SCALE = 1.6
+BITS = 12
+LSB = FULL_SCALE / 2**BITS
+
+
+def rebuild(code, residue, vref):
+    """Input estimate (D x Vref + residue) / 4, with the back end clipping the residue at +-Vref."""
+    code = np.asarray(code, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    if np.any((code < 0) | (code > 6) | (code != np.round(code))):
+        raise BenchOutputError(f"codes must be whole numbers from 0 to 6, got {code}")
+    if np.any(vref <= 0):
+        raise BenchOutputError("the measured reference must be positive")
+    clipped = np.clip(np.asarray(residue, dtype=float), -vref, vref)
+    return ((code - 3) * vref + clipped) / 4
+
+
+def error_lsb(vin, code, residue, vref):
+    """Worst error against the input in 12-bit LSB, after removing the mean offset."""
+    vin = np.asarray(vin, dtype=float)
+    if vin.size < 2:
+        raise BenchOutputError("at least two conversions are needed")
+    error = rebuild(code, residue, vref) - vin
+    error -= error.mean()
+    return float(np.max(np.abs(error)) / LSB)
+
+
+def main():
+    text = read_text(run_dir() / "run.log")
+    rows = records(text, "conversion", 5)
+    expected = int(figures(text).get("conversions", -1))
+    if expected < 2 or len(rows) != expected:
+        raise BenchOutputError(f"{len(rows)} conversion records for {expected} conversions")
+    index, vin, code, residue, vref = np.array(rows).T
+    if not np.array_equal(index, np.arange(expected)):
+        raise BenchOutputError("conversion records are out of order")
+    print(f"err_lsb = {error_lsb(vin, code, residue, vref):.4f}")
+    print(f"vref_min_v = {vref.min():.6f}")
+    print(f"vref_max_v = {vref.max():.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchOutputError as error:
+        print(f"stage_error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,85 @@
+import numpy as np
+import pytest
+
+from mdac.runlog import BenchOutputError, figures, records
+from mdac.stage_error import LSB, error_lsb, rebuild
+
+THRESHOLDS = np.array([-0.5, -0.3, -0.1, 0.1, 0.3, 0.5])
+
+
+def ideal_stage(vin, vref):
+    code = np.searchsorted(THRESHOLDS, vin)
+    residue = 4 * vin - (code - 3) * vref
+    return code, residue
+
+
+def test_ideal_stage_with_its_own_reference_gives_zero_error():
+    # the back end shares the stage's reference, so a 0.798 V reference is no error
+    vin = np.linspace(-0.75, 0.75, 16)
+    code, residue = ideal_stage(vin, 0.798)
+    assert error_lsb(vin, code, residue, np.full(16, 0.798)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_nominal_reference_instead_of_measured_one_is_an_error():
+    vin = np.linspace(-0.75, 0.75, 16)
+    code, residue = ideal_stage(vin, 0.798)
+    error = error_lsb(vin, code, residue, np.full(16, 0.8))
+    # D = 3 with a 2 mV reference error moves the estimate by 1.5 mV; less the mean offset
+    assert 3.0 < error < 4.0
+
+
+def test_residue_error_is_counted_in_input_lsb():
+    vin = np.linspace(-0.75, 0.75, 16)
+    code, residue = ideal_stage(vin, 0.8)
+    residue[5] += 4 * LSB
+    error = error_lsb(vin, code, residue, np.full(16, 0.8))
+    assert error == pytest.approx(1 - 1 / 16, rel=1e-6)
+
+
+def test_sign_of_the_code_matters():
+    vin = np.array([-0.6, 0.6])
+    code, residue = ideal_stage(vin, 0.8)
+    assert error_lsb(vin, code, residue, [0.8, 0.8]) == pytest.approx(0.0, abs=1e-9)
+    assert error_lsb(vin, code[::-1], residue, [0.8, 0.8]) > 1000
+
+
+def test_worst_point_is_found_in_either_order():
+    vin = np.linspace(-0.75, 0.75, 16)
+    code, residue = ideal_stage(vin, 0.8)
+    first = residue.copy()
+    first[0] += 8 * LSB
+    first[15] += 2 * LSB
+    last = residue.copy()
+    last[0] += 2 * LSB
+    last[15] += 8 * LSB
+    assert error_lsb(vin, code, first, np.full(16, 0.8)) == pytest.approx(
+        error_lsb(vin, code, last, np.full(16, 0.8)))
+    assert error_lsb(vin, code, first, np.full(16, 0.8)) == pytest.approx(2 - 2.5 / 16, rel=1e-6)
+
+
+def test_back_end_clips_the_residue():
+    assert rebuild([6], [1.0], [0.8])[0] == pytest.approx((2.4 + 0.8) / 4)
+    assert rebuild([0], [-1.0], [0.8])[0] == pytest.approx((-2.4 - 0.8) / 4)
+
+
+@pytest.mark.parametrize("code", [[7, 3], [-1, 3], [2.5, 3]])
+def test_impossible_codes_fail(code):
+    with pytest.raises(BenchOutputError):
+        rebuild(code, [0.0, 0.0], [0.8, 0.8])
+
+
+def test_one_conversion_is_not_a_ramp():
+    with pytest.raises(BenchOutputError):
+        error_lsb([0.1], [3], [0.4], [0.8])
+
+
+def test_garbled_records_fail():
+    with pytest.raises(BenchOutputError):
+        records("conversion 0 0.1 3 0.4\n", "conversion", 5)
+    with pytest.raises(BenchOutputError):
+        records("conversion 0 0.1 3 nan? 0.8\n", "conversion", 5)
+
+
+def test_figures_reads_only_whole_lines():
+    values = figures("gain_db = 93.5\nnot = a number\n  power_mw = 2.1e0 \nx = 1 2\n")
+    assert values == {"gain_db": 93.5, "power_mw": 2.1}

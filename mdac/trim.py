@@ -1,9 +1,4 @@
-"""Trim rule of the amplifier core: find the latch edge of the code at 27 C and 1.8 V, then back off.
-
-`python3 -m mdac.trim check` runs the rule for the corner that signoff sets and prints how far the
-committed table is from it. `python3 -m mdac.trim write` runs it at the three process corners and
-writes benches/trim_codes.spice.
-"""
+"""Trim rule of the amplifier core: the latch edge of the code at 27 C and 1.8 V, less a back-off."""
 
 import math
 import os
@@ -13,7 +8,7 @@ import sys
 from pathlib import Path
 
 CODES = 32
-BACKOFF = 2
+BACKOFF = 6
 TEMPERATURE = 27
 SUPPLY = 1.8
 TABLE = Path("benches/trim_codes.spice")

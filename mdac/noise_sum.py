@@ -4,6 +4,7 @@ ngspice has no periodic noise analysis, so this is an estimate from .noise and t
 """
 
 import math
+import os
 import sys
 
 from mdac.runlog import BenchOutputError, figures, need, read_text, run_dir
@@ -30,8 +31,11 @@ def total_noise(capacitance, parasitic, kelvin, output_noise):
 
 def main():
     values = figures(read_text(run_dir() / "run.log"))
-    capacitance, parasitic, celsius, output_noise = need(
-        values, "c_sample_f", "c_parasitic_f", "temp_c", "onoise_total_v")
+    capacitance, parasitic, output_noise = need(values, "c_sample_f", "c_parasitic_f", "onoise_total_v")
+    try:
+        celsius = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise BenchOutputError("SIGNOFF_TEMP is missing or not a number") from error
     total, sampled, amplifier = total_noise(capacitance, parasitic, celsius + 273.15, output_noise)
     print(f"sampled_uv = {sampled * 1e6:.2f}")
     print(f"amplifier_uv = {amplifier * 1e6:.2f}")

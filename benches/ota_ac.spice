@@ -79,7 +79,7 @@ set num_threads=1
 save outp outn
 set worst = 1000
 set first = 1
-foreach tgt 0 -0.8 -0.4 0.4 0.8
+foreach tgt 0 -0.8 -0.6 -0.4 -0.2 0.2 0.4 0.6 0.8
   alterparam target = $tgt
   reset
   op

@@ -234,16 +234,30 @@ def check():
     print(f"code_error = {committed - chosen}")
 
 
+def chosen_from_output(text, corner, returncode):
+    """The chosen code from signoff's output for one corner.
+
+    signoff exits non-zero when the committed table is stale, which is exactly when we rewrite it, so a
+    missed trim_table row is accepted and any other failure is not.
+    """
+    match = re.search(rf"^trim {re.escape(corner)}\b.*\bchosen_code=(\d+)\b", text, re.MULTILINE)
+    if not match:
+        raise TrimError(f"the trim bench gave no chosen_code at {corner}")
+    if returncode != 0:
+        failures = [line for line in text.splitlines()
+                    if re.search(r"\berror\b|\bfailed\b|\bmissed\b", line, re.IGNORECASE)]
+        if not failures or any(not line.startswith("row trim_table, missed") for line in failures):
+            raise TrimError(f"the trim bench failed at {corner}")
+    return int(match.group(1))
+
+
 def write():
     codes = []
     for process_id, corner in CORNERS.items():
         result = subprocess.run(["signoff", "sim", "signoff/mdac.toml", "trim", "--corner", corner, "-j", "2"],
                                 capture_output=True, text=True)
         print(result.stdout, end="")
-        match = re.search(r"chosen_code\s*=\s*(\d+)", result.stdout)
-        if result.returncode != 0 or not match:
-            raise TrimError(f"the trim bench gave no chosen_code at {corner}")
-        codes.append(int(match.group(1)))
+        codes.append(chosen_from_output(result.stdout + result.stderr, corner, result.returncode))
     TABLE.write_text(table(codes, "python3 -m mdac.trim write"))
     print(f"wrote {TABLE}: codes {codes}")
 

@@ -82,3 +82,31 @@ def test_missing_or_garbled_output_raises(text):
 def test_garbled_table_raises():
     with pytest.raises(trim.TrimError):
         trim.committed_codes(".param trim_code = 13\n")
+
+
+SIGNOFF_STALE = """trim tt: edge_code=16, chosen_code=10, code_error=-2
+row trim_table, missed on the schematic: -2 (at least 0, at most 0) at tt
+Not a sign-off. Schematic of core; runs in build/signoff/mdac.sim.trim/spec
+"""
+
+
+def test_chosen_code_read_from_a_stale_table_run():
+    assert trim.chosen_from_output(SIGNOFF_STALE, "tt", 1) == 10
+    assert trim.chosen_from_output("trim ss_cold: edge_code=21, chosen_code=15, code_error=0\n", "ss_cold", 0) == 15
+
+
+def test_chosen_code_of_the_named_corner_only():
+    text = "trim ff_hot: edge_code=9, chosen_code=3, code_error=0\n"
+    with pytest.raises(trim.TrimError):
+        trim.chosen_from_output(text, "tt", 0)
+
+
+@pytest.mark.parametrize("text,returncode", [
+    ("", 0),
+    ("trim tt: edge_code=16, chosen_code=, code_error=0\n", 0),
+    ("trim tt: edge_code=16, chosen_code=10, code_error=-2\n", 1),
+    (SIGNOFF_STALE + "SIGNOFF ERROR: ngspice exited with 1\n", 1),
+])
+def test_chosen_code_refuses_failed_or_garbled_runs(text, returncode):
+    with pytest.raises(trim.TrimError):
+        trim.chosen_from_output(text, "tt", returncode)

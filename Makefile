@@ -1,14 +1,16 @@
 # Build of the first pipeline stage
 
+SHELL := /bin/bash
 NGSPICE ?= ngspice
 
 LOGIC_RTL := rtl/mdac_logic.sv rtl/mdac_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/mdac_cosim.so
+STAGE_RUN := build/signoff/mdac.sim.stage/spec/stage/tt
 
-.PHONY: all logic clean
+.PHONY: all logic stage trim test once clean
 
-all: logic
+all: logic stage
 
 # Logic for d_cosim
 logic: $(COSIM_LIB)
@@ -23,5 +25,25 @@ $(COSIM_LIB): $(LOGIC_RTL) Makefile
 	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- -j 2 --top-module mdac_cosim $(abspath $(LOGIC_RTL))
 	mv $(COSIM_DIR)/.so $@
 
+# Whole stage at tt: one line a conversion (index, input, code, residue, Vref at the pins)
+stage: logic
+	signoff sim signoff/mdac.toml stage --corner tt
+	grep '^conversion ' $(STAGE_RUN)/run.log
+
+# Trim table for the three process corners
+trim:
+	python3 -m mdac.trim write
+
+# Runs kept in the design notes, outside CI
+once: logic
+	signoff sim benches/once.toml dac_timing --corner tt
+
+# What CI runs: the measurement code's tests, then sign-off, whole
+test: logic
+	python3 -m pytest -q tests
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	signoff run signoff/mdac.toml
+
 clean:
-	rm -rf $(COSIM_DIR)
+	rm -rf build

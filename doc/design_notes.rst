@@ -107,3 +107,12 @@ Benches
    * - .noise aborted.
      - Its input source had no AC value, and a ``save`` list left it nothing to save.
      - A dummy input source with ``ac 1``, and no save list in the noise deck.
+
+Runs outside CI
+---------------
+
+DAC select timing (``make once``, deck ``benches/dac_timing.spice``, tt, schematic). The whole stage ran eight
+conversions with the input alternating between +0.75 V and -0.75 V, so every select changed between D = +3 and
+D = -3 at each latch edge. No unit ever had two of its three channels conducting (``channels_together = 0``), and
+in no cycle did the channel of the previous code rise above 0.3 V on its gate (``old_code_pulses = 0``, largest
+stray 2.5 mV). This run was made at tt only.

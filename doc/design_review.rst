@@ -88,17 +88,25 @@ covers it. "Open" means the run that would show the fault gone has not been made
        of one long device hides it. If the triodes also carried the pair's bias, the pair's source pole would
        sit near 1 MHz.
      - serious
-     - STATUS_R1_FIX
-     - STATUS_R1
+     - The followers that form the feedback pair have their own sinks, so no DC flows through the string. Each
+       follower feeds a quarter of its current to the folding node, which lets R be four times smaller for the
+       same Ro, and the string's R times its channel capacitance is about 0.28 us (1.3 Mohm and 220 fF, an
+       estimate). The string is built of unit devices in series, 70 of them at the tt code.
+     - settling bench with the -0.8 V residue first. Met at tt, 27 C (35.1 ns); the corners run in CI.
    * - R2
      - With 0.2 V of overdrive the triodes gated from the outputs cut off within the +-0.4 V swing a side, R falls
        by a third and the gain turns negative, while every planned bench looks only near zero output.
      - serious
-     - STATUS_R2_FIX
-     - STATUS_R2
+     - The string sits between the followers' sources, whose mid-point stays put, and its gate is a bias held 0.46 V
+       above threshold by a replica of the followers from vcm. The gates do not follow the outputs' common mode
+       yet, as the specification describes, because a direct gate from the outputs would need about 0.8 V of
+       overdrive. A project row holds the worst signed gain over -0.8 to +0.8 V of output.
+     - ota_ac, row gain_swing (74 dB). Still open and listed: 57 dB at tt, limited by the cascodes' headroom
+       rather than by the string.
    * - R3
      - A parallel binary array has its highest resistance in the LSB device, which alone would need about
        9.6 pF of gate, 18 pF for the array, against a 1.5 pF load budget.
      - serious
-     - STATUS_R3_FIX
-     - STATUS_R3
+     - A series string of binary-weighted segments (16, 8, 4, 2 and 1 units a half), each with a bypass switch,
+       so a set bit shorts its segment and lowers R. Its gates sit on the followers' sources, not on the outputs.
+     - the structure of ``ip/trim.spice``; the string's load is inside the ota_ac and stability runs.

@@ -9,10 +9,16 @@ Amplifier core
 
 The core is a folded cascode with an NMOS low-Vt input pair, PMOS folding sources and cascodes, and NMOS
 cascodes and sinks. The cross-coupled feedback pair is a pair of low-Vt source followers, each with its own
-small sink, and the trim string sits between their sources. Each follower is split into eight units: two feed
-the opposite folding node and six dump into vdd. The fed-back current is then a quarter of the string's
-current, so R can be four times smaller for the same Ro. Because the string's time constant grows with R
-squared, this is what keeps it near 0.3 us.
+weak-inversion sink, and the trim string sits between their sources. Each follower is split into eight units:
+one feeds the opposite folding node and seven dump into vdd. The fed-back current is then an eighth of the
+string's current, so R can be eight times smaller for the same Ro. Because the string's time constant grows
+with R squared, this is what keeps it near 0.2 us (1.3 Mohm and about 150 fF of channel, an estimate).
+
+The feedback pair cancels the output conductance at one output level only, so the gain over the swing is set by
+how little the cascodes' conductance moves with the output. The folding sources run at about 0.14 V of
+saturation voltage and are held 0.25 V below vdd by a replica of the cascode in the bias, which leaves the rest
+of the headroom to the cascodes at every supply and process. Over the swing the gain at tt, 27 C, 1.8 V is
+94.3, 93.3, 90.6, 86.7 and 81.2 dB at 0, 0.2, 0.4, 0.6 and 0.8 V of differential output (ota_ac, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +53,29 @@ squared, this is what keeps it near 0.3 us.
      - vbpc taken from a res_high_po resistor to ground, which holds the folding nodes when vdd moves.
    * - A back-off of 2 codes latched at 0 C.
      - The latch edge moves by 5 codes between 27 C and 0 C.
-     - A back-off of 6 codes. The gain at 85 C is unmet, see the trim window below.
+     - A back-off of 6 codes.
+   * - The stage missed its function row by 2.0 LSB, at the ramp's +-0.6 V residues (stage, tt).
+     - The gain fell from 90 dB at zero output to 57 dB at +-0.8 V. The P cascodes left saturation above about
+       1.1 V of output (the folding sources took a fixed 0.44 V), the N cascodes were short at 0.5 V, and the
+       follower sinks went into triode at low output.
+     - Folding sources of 500/2 held 0.25 V below vdd by a replica, wider cascodes at lower current, and
+       follower sinks in weak inversion from their own diode. The stage error fell to 0.30 LSB.
+   * - Wider cascodes lowered the folding nodes to 1.43 V.
+     - Lower source-to-gate voltage under a fixed vbpc.
+     - vbpc from a replica of the cascode on a small triode device.
+   * - With the replica's triode device 8 um wide, the folding sources went into triode and no code latched.
+     - The replica set too low a drop.
+     - The device is 4 um wide.
+   * - With lower cascode current the amplifier latched at every code.
+     - A0 rose, so Ro fell below the string's smallest R at a 1/4 split.
+     - A 1/8 split.
+   * - The control sinks needed cmc 58 to 84 mV above vbn, which lifts the output common mode by as much in the
+       stage, where the SC CMFB has no integrator.
+     - Fixed and controlled sinks out of proportion.
+     - Two fixed units and a 12/1 control device a side. The stage now reads a 9.9 mV common-mode error.
+   * - The string's overdrive fell to 0.42 V when the bias mirrors went to L = 2.
+     - The gate bias device's current moved.
+     - A gate bias device of 8/2 (0.49 V of overdrive).
 
 Comparator, ladder, sampler and clock
 -------------------------------------
@@ -104,6 +132,9 @@ Benches
    * - The stage deck lost its whole run.
      - ``>`` in a .control expression is an output redirect.
      - ``gt``.
+   * - The trim table could not be rewritten.
+     - signoff exits 1 when the trim_table row misses, which is exactly when the table is stale.
+     - ``mdac.trim write`` accepts that one miss and refuses any other failure.
    * - .noise aborted.
      - Its input source had no AC value, and a ``save`` list left it nothing to save.
      - A dummy input source with ``ac 1``, and no save list in the noise deck.
@@ -116,3 +147,45 @@ conversions with the input alternating between +0.75 V and -0.75 V, so every sel
 D = -3 at each latch edge. No unit ever had two of its three channels conducting (``channels_together = 0``), and
 in no cycle did the channel of the previous code rise above 0.3 V on its gate (``old_code_pulses = 0``, largest
 stray 2.5 mV). This run was made at tt only.
+
+Trim window and the drift of R/Ro
+---------------------------------
+
+The string's resistance in unit devices is 24 + 2 (31 - code), so each code step is 2 units, about 3.7% of R at
+the tt edge. Ro cannot be read directly, but the latch edge can: the gain turns negative at the first code whose
+R falls below Ro, so the edge's R tracks Ro, and its shift from one condition to another is the drift of R/Ro.
+The edges below come from the trim rule's own search run at each supply and temperature (tt, schematic, the
+rule's deck with its temperature and supply changed, ``build/scratch/drift``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Temperature
+     - 1.71 V
+     - 1.8 V
+     - 1.89 V
+   * - 0 C
+     - edge 16, R/Ro 0%
+     - edge 14, -7%
+     - edge 12, -13%
+   * - 27 C
+     - edge 18, +8%
+     - edge 16 (reference)
+     - edge 13, -10%
+   * - 85 C
+     - edge 23, +35%
+     - edge 20, +17%
+     - edge 18, +8%
+
+R/Ro rises with temperature and falls with supply, and the two add up at 85 C and 1.71 V against 0 C and
+1.89 V: a spread of 55% in R/Ro. The chosen tt code is 10 (R = 66 units, 6 codes of back-off from the edge at
+16), which keeps R above Ro at 0 C and 1.89 V, where the gain is 107.6 dB and still positive. At 85 C and 1.71 V
+the same code leaves R 65% above Ro and the gain at 84.9 dB, the lowest of the nine points (ota_ac, tt).
+
+This answers the plan's first risk. The 80 dB row holds at all nine points of every corner (84.2 dB or more,
+ota_ac, schematic). The 90 dB target at every point does not look reachable with this bias and one code per
+process: at 85 C and 1.71 V it needs R within about 46% of Ro, which means a code of 14 or more, and that code
+latches at 0 C and 1.89 V. The plain cascode's gain now spans 82 to 91 dB over the nine points, so the window
+would close only if the bias made Ro follow the string's drift over temperature and supply, which it does not
+yet do. The mobility of the string and of the cascodes is the term that the replica gate bias does not cancel.

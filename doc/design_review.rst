@@ -22,7 +22,7 @@ covers it. "Open" means the run that would show the fault gone has not been made
      - serious
      - Cp of at most 0.1 pF, 65 uV for the amplifier, and the noise bench measures C and Cp in the corner's own
        netlist.
-     - noise bench (prints both terms); ``tests/test_noise_sum.py`` (1.05 pF, 0.3 pF, 358.15 K). STATUS_DR1
+     - noise bench (prints both terms); ``tests/test_noise_sum.py`` (1.05 pF, 0.3 pF, 358.15 K). The bench measures C and Cp at the summing node of each corner's netlist (ff_hot: 1.049 pF and 43 fF, sampled term 99.1 uV). The row is open: the amplifier's share is 127 to 140 uV, listed in ``signoff/pending``.
    * - DR2
      - At 55 degrees of margin a two-pole step needs about 126 ns. The triode array's gates load the outputs, the
        slow corner adds 27% to the time constant, and the next stage still holds the opposite residue, so the
@@ -30,14 +30,14 @@ covers it. "Open" means the run that would show the fault gone has not been made
      - serious
      - 65 degrees as the design target, about 1.5 pF of load a side counted with the trim array, 120 MHz of
        GBW at tt, and a settling bench that runs a -0.8 V residue before the measured +0.8 V one.
-     - settling bench; ota_ac prints ugf_mhz with the trim array in place. STATUS_DR2
+     - settling bench; ota_ac prints ugf_mhz with the trim array in place. Met at every corner and both temperatures, worst 56.7 ns at ss_cold, 85 C; ugf_mhz 181.6 at tt.
    * - DR3
      - Gain-error inputs of +-75 mV sit 25 mV from the +-0.1 V thresholds, inside the comparators' offset spread,
        so a sample decides D = 1 and the slope reads -1.33.
      - serious
      - gainerr is a block deck (sampler, core, clkgen, bias) with the selects held at D = 0 and inputs of +-40 mV.
        Gain target 90 dB at every condition, 94 dB at tt.
-     - gainerr, 20 samples at each corner. STATUS_DR3
+     - gainerr, 20 samples at each corner. Bench in place; met at tt and ff_hot, missed at ss_cold (-0.112%), listed.
    * - DR4
      - The ladder's current through the 20 ohm reference sources moves Vref by 3.75 mV at 125 uA, 9.6 LSB at
        D = 3, if the residue is rebuilt with the nominal reference.
@@ -45,33 +45,33 @@ covers it. "Open" means the run that would show the fault gone has not been made
      - The stage bench rebuilds with v(vrefp) - v(vrefn) measured at the stage's pins in phi2. The ladder draws
        at most 20 uA.
      - ``tests/test_stage_error.py`` (an ideal stage with a 0.798 V reference gives zero error); the stage bench
-       prints the measured Vref. STATUS_DR4
+       prints the measured Vref. Test passes; the stage bench reads 0.7995 V at the pins at tt, 0.5 mV under nominal.
    * - DR5
      - Strobe and phi1e at the same instant put about 1 fC of kickback per comparator on the input before the
        top plates open, a code-dependent error of 0.8 to 1.9 mV.
      - serious
      - Strobe rises at least 0.5 ns after phi1e is low at every corner.
-     - clkgen deck printing phi1e_to_strobe_ns at each corner. STATUS_DR5
+     - clkgen deck printing phi1e_to_strobe_ns at each corner. Project row strobe_after_sampling, met: 0.90 ns at ff_hot, 1.31 ns at ss_cold.
    * - DR6
      - In phi2 the bottom-plate switches are open, so an AC input reaches the output only through off-switch
        capacitance and the PSRR ratio is off by 70 dB or more.
      - serious
      - The supply-to-residue gain in phi2 is referred to the input by the stage gain of 4.
-     - psrr prints the supply-to-residue gain and the gain it is referred by. STATUS_DR6
+     - psrr prints the supply-to-residue gain and the gain it is referred by. psrr prints stage_gain and supply_gain_db (-79.3 dB at tt, sample 1); row met, worst 81.7 dB.
    * - DR7
      - With latch at 99 ns and selects by 101 ns, the old code could drive the DAC for up to 1 ns after phi2, and
        a -3 to +3 change could tie vrefp to vrefn through a unit.
      - serious
      - Strobe 96.5 ns, latch 98.5 ns, selects within 2 ns of latch, DAC drivers gated by phi2d and
        break-before-make.
-     - a stage run with inputs alternating between +-0.75 V, outside CI. STATUS_DR7
+     - a stage run with inputs alternating between +-0.75 V, outside CI. Run at tt with eight alternating conversions: no two channels of a unit on together and no old-code pulse (design notes). Not run at the other corners.
    * - DR8
      - The SC CMFB's capacitors start near 0 V, so the output common mode starts 0.3 V off, the triodes leave
        their overdrive and the gain falls towards A0 for about 26 cycles.
      - serious
      - The CMFB converges within 10 cycles, the stage bench waits 12, and block benches preset the CMFB charge
        with .ic.
-     - the stage bench prints the common-mode error at its first measured cycle. STATUS_DR8
+     - the stage bench prints the common-mode error at its first measured cycle. The stage bench prints cm_error_mv at its first measured cycle: 9.9 mV at tt, 18.1 at ss_cold, 1.7 at ff_hot. The block decks spend six warm-up cycles instead of presetting the CMFB with .ic, so the .ic comparison has not been made.
    * - DR9
      - The model had no weight for each unit, so a unit drawn 10% large moved none of its figures.
      - serious
@@ -81,7 +81,7 @@ covers it. "Open" means the run that would show the fault gone has not been made
      - Sixty whole-stage runs for the gain-error row were estimated at 120 CPU-minutes.
      - moderate
      - The block deck of DR3, with both points in one run.
-     - CI wall time and per-bench times in report.json. STATUS_DR10
+     - CI wall time and per-bench times in report.json. The bench measures C and Cp at the summing node of each corner's netlist (ff_hot: 1.049 pF and 43 fF, sampled term 99.1 uV). The row is open: the amplifier's share is 127 to 140 uV, listed in ``signoff/pending``.0
    * - R1
      - A 5.8 Mohm triode with 0.45 pF of gate is an RC line of 2.6 us. Ninety nanoseconds after a step it still
        draws about three times its final current, so the residue is 1.5 mV from final, and a quasi-static model

@@ -27,7 +27,29 @@ and the DAC switches. `doc/design_notes.rst` explains the design choices and the
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from `signoff run signoff/mdac.toml` on the schematics, at the corners tt (1.8 V,
+27 C), ss_cold (ss, 1.71 V, 0 C, res and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low), with the
+supply and temperature points that each row asks for. No layout is drawn yet, so nothing here is extracted.
+Rows that are not met are listed in `signoff/pending` with their reasons.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Open-loop gain after trim | at least 80 dB | 84.2 dB | ss_cold, 85 C, 1.71 V | met |
+| Open-loop gain, stretch | at least 90 dB | 84.2 dB | ss_cold, 85 C, 1.71 V | missed (stretch) |
+| Phase margin at beta = 1/5 | at least 55 deg | 69.3 deg | ss_cold, 0 C | met |
+| Common-mode loop phase margin | at least 45 deg | 84.2 deg | ff_hot, 85 C | met |
+| Settling of a 0.8 V residue to 0.4 mV | at most 90 ns | 56.7 ns | ss_cold, 85 C | met |
+| Residue gain error, mean +- 3 sigma, 20 samples | +-0.1% | -0.112% | ss_cold | missed |
+| Input-referred noise (estimate from .noise and kT/C) | at most 130 uV | 164.7 uV | ss_cold, 85 C | missed |
+| Differential PSRR at 1 MHz, 20 samples | at least 45 dB | 81.7 dB | ss_cold | met |
+| Total power | at most 4 mW | 1.02 mW | tt | met |
+| Stage error over a 16-point ramp, tt | at most 0.5 LSB | 0.30 LSB | tt | met |
+| Stage error over a 16-point ramp, every corner | at most 0.5 LSB | 0.59 LSB | ff_hot | missed |
+| Worst gain over -0.8 to +0.8 V of output (project row) | at least 74 dB | 68.4 dB | ss_cold, 85 C, 1.71 V | missed |
+| Model agreement, SNDR, logic bench and reset, flow slack and violations | | | | not built yet |
+
+The project's block rows (strobe at least 0.5 ns after the sampling instant, phase non-overlap, comparator
+decisions at 5 mV, ladder current, DAC break-before-make, trim table) are all met at the three corners.
 
 ## Building and testing
 

@@ -5,9 +5,8 @@ ngspice has no periodic noise analysis, so this is an estimate from .noise and t
 
 import math
 import os
-import sys
 
-from mdac.runlog import BenchOutputError, figures, need, read_text, run_dir
+from mdac.runlog import BenchOutputError, run_post, figures, need, read_text, run_dir
 
 BOLTZMANN = 1.380649e-23
 STAGE_GAIN = 4.0
@@ -43,8 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchOutputError as error:
-        print(f"noise_sum: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "noise_sum")

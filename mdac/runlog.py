@@ -1,6 +1,7 @@
 """Reading figures and records that a bench printed into its run log."""
 
 import os
+import sys
 import re
 from pathlib import Path
 
@@ -57,3 +58,12 @@ def records(text, tag, width):
         except ValueError as error:
             raise BenchOutputError(f"'{line.strip()}' is not numeric") from error
     return rows
+
+
+def run_post(main, name):
+    """Run a bench's post script, turning a bad bench output into a message and exit status 1."""
+    try:
+        main()
+    except BenchOutputError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,10 +1,9 @@
 """Settling time of the residue from a transient record."""
 
-import sys
 
 import numpy as np
 
-from mdac.runlog import BenchOutputError, figures, need, read_text, run_dir
+from mdac.runlog import BenchOutputError, run_post, figures, need, read_text, run_dir
 
 TOLERANCE = 0.4e-3
 
@@ -67,8 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchOutputError as error:
-        print(f"settling: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "settling")

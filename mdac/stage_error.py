@@ -1,10 +1,9 @@
 """Whole-stage error: rebuild the input from the code and the residue, as an ideal back end would."""
 
-import sys
 
 import numpy as np
 
-from mdac.runlog import BenchOutputError, figures, read_text, records, run_dir
+from mdac.runlog import BenchOutputError, run_post, figures, read_text, records, run_dir
 
 FULL_SCALE = 1.6
 BITS = 12
@@ -48,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchOutputError as error:
-        print(f"stage_error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "stage_error")

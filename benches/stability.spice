@@ -1,6 +1,7 @@
 Loop gains of the amplifier core in phi2, differential and common mode
 .option scale=1e-6
 .include trim_codes.spice
+.include fixture.spice
 .param cextra = 200f
 .param acdm = 1
 .param accmc = 0
@@ -28,16 +29,7 @@ vp2b p2bs 0 0
 rp2b p2bs phi2b 50
 
 * trim pins
-vt4 t4s 0 {trim_b4*vdd}
-rt4 t4s t4 1k
-vt3 t3s 0 {trim_b3*vdd}
-rt3 t3s t3 1k
-vt2 t2s 0 {trim_b2*vdd}
-rt2 t2s t2 1k
-vt1 t1s 0 {trim_b1*vdd}
-rt1 t1s t1 1k
-vt0 t0s 0 {trim_b0*vdd}
-rt0 t0s t0 1k
+xtrim t4 t3 t2 t1 t0 trim_pins
 
 xbias vddb 0 ibias vbn vbp vbnc vbpc bias
 xdut vddc 0 inp inn outp outn vcm cmc phi1 phi1b phi2 phi2b t4 t3 t2 t1 t0 vbn vbp vbnc vbpc core

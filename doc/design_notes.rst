@@ -148,6 +148,18 @@ D = -3 at each latch edge. No unit ever had two of its three channels conducting
 in no cycle did the channel of the previous code rise above 0.3 V on its gate (``old_code_pulses = 0``, largest
 stray 2.5 mV). This run was made at tt only.
 
+Noise
+-----
+
+The noise row is not met: 157 uV at tt and 165 uV at ss_cold, both at 85 C (noise bench, schematic). The
+sampled term is 87 to 99 uV, inside its budget, because the summing node carries only 43 fF beside the
+capacitors. The amplifier's share is 127 uV at tt against its 65 uV budget. Its .noise contributions at tt,
+85 C, as shares of the integrated output noise power, are the input pair 27%, the folding sources 20%, the fixed
+sinks 15%, the N cascodes 11%, the control sinks 10%, the P cascodes 7% and the next stage's switches and the
+sampler about 5%. Flicker noise is about 3% of the total. The folding sources' gm (2.2 mS) is above the input
+pair's (1.48 mS), so they and the sinks add more than the pair itself. Halving their gm costs headroom that the
+gain over the swing now depends on, so the fix is a change of the amplifier's sizing plan rather than a tweak.
+
 Trim window and the drift of R/Ro
 ---------------------------------
 

@@ -47,7 +47,6 @@ let residue = v(outp) - v(outn)
 meas tran step_start_s when v(phi2)=0.9 rise=1 td=1.45u
 let tfinal = step_start_s + 0.98u
 meas tran final_v find residue at=$&tfinal
-let tstart = step_start_s - 1n
 linearize
 let residue = v(outp) - v(outn)
 wrdata residue.txt residue

@@ -4,7 +4,7 @@ Stage transient: supply ramp, 12 cycles for the CMFB, then a 16-point input ramp
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/trim_codes.spice
 
-.param period=200n warmup=12 points=16
+.param period=200n warmup=12
 .param vstart=-0.75 vstep=0.1
 .func level(k) {k < warmup - 0.5 ? 0 : min(vstart + vstep*(k - warmup), -vstart)}
 

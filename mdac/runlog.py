@@ -1,8 +1,8 @@
 """Reading figures and records that a bench printed into its run log."""
 
 import os
-import sys
 import re
+import sys
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -1,6 +1,5 @@
 """Settling time of the residue from a transient record."""
 
-
 import numpy as np
 
 from mdac.runlog import BenchOutputError, run_post, figures, need, read_text, run_dir

@@ -1,6 +1,5 @@
 """Whole-stage error: rebuild the input from the code and the residue, as an ideal back end would."""
 
-
 import numpy as np
 
 from mdac.runlog import BenchOutputError, run_post, figures, read_text, records, run_dir

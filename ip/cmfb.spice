@@ -5,21 +5,21 @@ xn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1
 xp a onb b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
-.subckt cmfb vdd vss outp outn vcm cmc vbn phi1 phi1b phi2 phi2b
+.subckt cmfb vdd vss outp outn vcm cmc vcr phi1 phi1b phi2 phi2b
 
 * sense capacitors, 50 fF
 xcsp outp cmc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsn outn cmc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* refresh capacitors, charged to vcm - vbn in phi1 and shared in phi2
+* refresh capacitors, charged to vcm - vcr in phi1 and shared in phi2
 xcrp rtp rbp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcrn rtn rbn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xs1 rtp vcm phi1 phi1b vdd vss cmfb_switch
-xs2 rbp vbn phi1 phi1b vdd vss cmfb_switch
+xs2 rbp vcr phi1 phi1b vdd vss cmfb_switch
 xs3 rtp outp phi2 phi2b vdd vss cmfb_switch
 xs4 rbp cmc phi2 phi2b vdd vss cmfb_switch
 xs5 rtn vcm phi1 phi1b vdd vss cmfb_switch
-xs6 rbn vbn phi1 phi1b vdd vss cmfb_switch
+xs6 rbn vcr phi1 phi1b vdd vss cmfb_switch
 xs7 rtn outn phi2 phi2b vdd vss cmfb_switch
 xs8 rbn cmc phi2 phi2b vdd vss cmfb_switch
 .ends

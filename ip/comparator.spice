@@ -19,9 +19,10 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=
 xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Input pairs. The left drain sums inp and refn, the right one inn and refp.
-* W=3 L=0.5 should hold the offset near 8 mV sigma at the outer thresholds,
-* where the low side barely conducts. That is an estimate from the kit's
-* threshold mismatch coefficient, not yet a mismatch run.
+* W=3 L=0.5 was sized for 8 mV of offset sigma at the outer thresholds, where
+* the low side barely conducts. The mismatch run (comparator_offset) gives
+* about 16 mV there, most of it from the latch pair below, as doubling these
+* widths barely moved it.
 xinp left inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrefn left refn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xinn right inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -40,18 +41,26 @@ xkinn kick inn kick vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 xkrefp kick refp kick vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xkrefn kick refn kick vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Cross-coupled latch, outl falls when the left side draws more. Kept small,
-* as the input pairs' gain divides its offset.
-xnl outl outr left vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xnr outr outl right vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xpl outl outr vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xpr outr outl vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* Cross-coupled latch, outl falls when the left side draws more. Its offset
+* dominates, as the input pairs' gain hardly divides it. L = 0.3 doubles the
+* area and brings the worst offset of 20 samples from 45 to 37 mV (ss_cold);
+* four times the area at L = 0.15 reached 27 mV, but its drain capacitance
+* moved the inner thresholds by more than 5 mV at tt.
+xnl outl outr left vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xnr outr outl right vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xpl outl outr vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xpr outr outl vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* Reset while strobe is low, minimum size as the reset phase lasts 100 ns
+* Reset while strobe is low, minimum size as the reset phase lasts 100 ns.
+* The tail is reset too. Left floating, it crept up through the input pairs
+* after each decision and sat higher at the operating point than after 100 ns
+* of reset, so the first decision had its own offset (up to 4 mV at the outer
+* threshold, tt) and was lost at 5 mV.
 xrl outl strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xrr outr strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xrdl left strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xrdr right strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrt tail strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * Buffers. The hold latch loads its inputs by its own state, which would
 * favour the last decision, so both outputs see equal inverters instead.

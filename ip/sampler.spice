@@ -69,10 +69,14 @@ xcn1 topn bn1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.17
 xcn2 topn bn2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.17
 xcn3 topn bn3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.17
 
-* Top plates to vcm until the sampling instant. Kept small, as their junctions
-* add to the summing node, but strong enough to settle 1.2 pF within phi1.
-xtopp topp vcm phi1e phi1eb vdd vss sampler_tg wn=4 wp=4
-xtopn topn vcm phi1e phi1eb vdd vss sampler_tg wn=4 wp=4
+* Top plates to vcm until the sampling instant, through a lone p switch. The
+* part of a switch's channel charge that stays on the top plate depends on the
+* bottom path's resistance, which follows the input, and with a transmission
+* gate here that left 0.85 mV of differential residue error at ff_hot. The p
+* channel alone leaves under 0.07 mV. W=8 settles the top plates as fast as
+* the old gate (sampler_tb, ss_cold).
+xtopp topp phi1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtopn topn phi1eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Bottom plates track the input in phi1, each unit through its own gate.
 * Small, as 50 ohm and 1.2 pF already settle within 32 ns (sampler_tb, ss_cold).

@@ -2,7 +2,7 @@
 
 * one unit of the string, a long narrow low-Vt device kept in triode
 .subckt trim_unit a b g vss
-xr a g b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr a g b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.45 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 .subckt trim_seg2 a b g vss
@@ -32,7 +32,8 @@ xs a t b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * one half of the string, from a follower source to the mid-point
 .subckt trim_half end mid g t4 t3 t2 t1 t0 vss
-xf8 end n1 g vss trim_seg8
+xf8 end n0 g vss trim_seg8
+xf2 n0 n1 g vss trim_seg2
 xf4 n1 n2 g vss trim_seg4
 xb4 n2 n3 g vss trim_seg16
 xs4 n2 n3 t4 vss trim_switch

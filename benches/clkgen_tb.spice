@@ -22,6 +22,7 @@ cstrobe strobe 0 60f
 clatch latch 0 10f
 
 .control
+set num_threads=1
 save v(vdd) v(clk) v(phi1) v(phi1b) v(phi1e) v(phi1eb) v(phi2) v(phi2b) v(phi2d) v(strobe) v(latch) i(vsupply)
 tran 0.05n 610n
 let supply = v(vdd)[0]

@@ -1,6 +1,10 @@
 Six comparators on the ladder at 5 mV overdrive
 .option scale=1e-6
 
+* Gear integration: trapezoidal steps ring on the 50 ohm input nodes, whose
+* time constant is a few ps, and that ringing moved decisions by several mV.
+.option method=gear
+
 * Supplies. The comparators have their own source so that their power is seen alone.
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 0.5
@@ -14,14 +18,15 @@ vn ref_lo 0 0.5
 rn ref_lo vrefn 20
 xladder vrefp vrefn 0 r1 r2 r3 r4 r5 r6 ladder
 
-* Input through 50 ohm a side. After one cycle at zero, each pair of cycles
-* puts the input 5 mV below, then 5 mV above one threshold, and the last cycle
-* drops below +0.5 V again.
-vinp_src inp_src 0 pwl(0 0.9000 205n 0.9000 206n 0.6475 405n 0.6475 406n 0.6525 605n 0.6525 606n 0.7475 805n 0.7475 806n 0.7525
+* Input through 50 ohm a side. The first decision after the operating point is
+* 5 mV above the +0.5 V threshold. Each pair of cycles after it puts the input
+* 5 mV below, then 5 mV above one threshold, and the last cycle drops below
+* +0.5 V again.
+vinp_src inp_src 0 pwl(0 1.1525 205n 1.1525 206n 0.6475 405n 0.6475 406n 0.6525 605n 0.6525 606n 0.7475 805n 0.7475 806n 0.7525
 + 1005n 0.7525 1006n 0.8475 1205n 0.8475 1206n 0.8525 1405n 0.8525 1406n 0.9475 1605n 0.9475 1606n 0.9525
 + 1805n 0.9525 1806n 1.0475 2005n 1.0475 2006n 1.0525 2205n 1.0525 2206n 1.1475 2405n 1.1475 2406n 1.1525
 + 2605n 1.1525 2606n 1.1475)
-vinn_src inn_src 0 pwl(0 0.9000 205n 0.9000 206n 1.1525 405n 1.1525 406n 1.1475 605n 1.1475 606n 1.0525 805n 1.0525 806n 1.0475
+vinn_src inn_src 0 pwl(0 0.6475 205n 0.6475 206n 1.1525 405n 1.1525 406n 1.1475 605n 1.1475 606n 1.0525 805n 1.0525 806n 1.0475
 + 1005n 1.0475 1006n 0.9525 1205n 0.9525 1206n 0.9475 1405n 0.9475 1406n 0.8525 1605n 0.8525 1606n 0.8475
 + 1805n 0.8475 1806n 0.7525 2005n 0.7525 2006n 0.7475 2205n 0.7475 2206n 0.6525 2405n 0.6525 2406n 0.6475
 + 2605n 0.6475 2606n 0.6525)
@@ -50,13 +55,16 @@ cq5 q5 0 10f
 cq6 q6 0 10f
 
 .control
+set num_threads=1
 save v(vdd) v(inp) v(inn) v(strobe) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6)
 + v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) i(vcomp) i(vp)
+* The step argument pins the largest step to 0.05 ns. A largest step of 0.5 or 0.1 ns, seven or two
+* times faster, lost a 5 mV decision at ss_cold and at ff_hot.
 tran 0.05n 2800n
 let supply = v(vdd)[0]
 let half = 0.5 * supply
 * Differential input of each cycle, from the positive side's level
-compose level values 0.9 0.6475 0.6525 0.7475 0.7525 0.8475 0.8525 0.9475 0.9525 1.0475 1.0525 1.1475 1.1525 1.1475
+compose level values 1.1525 0.6475 0.6525 0.7475 0.7525 0.8475 0.8525 0.9475 0.9525 1.0475 1.0525 1.1475 1.1525 1.1475
 let vin = 2 * (level - 0.9)
 
 * Thresholds from the taps, once they have settled
@@ -74,9 +82,9 @@ let threshold[3] = tap4 - tap3
 let threshold[4] = tap5 - tap2
 let threshold[5] = tap6 - tap1
 
-* Every decision of every cycle after the first, read before the strobe falls
+* Every decision of every cycle, read before the strobe falls
 let wrong = 0
-let cycle = 1
+let cycle = 0
 while cycle lt 14
   let sample_time = cycle * 200e-9 + 195e-9
   let input = vin[cycle]

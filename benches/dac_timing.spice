@@ -6,13 +6,19 @@ DAC select timing: inputs alternating between +0.75 and -0.75 V, checked at the 
 
 .param period=200n vfull=0.75
 
+* CMFB and gate-shift preset, as in the settling deck: cmc starts at vcr and tg at tr, read from an
+* operating point in phi1
+.param cmc_level=0 tg_level=0
+.ic v(xdut.cmc)={cmc_level} v(xdut.tg)={tg_level}
+
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
 Xref vrefp vrefn vcm references
 Iref vsup ibias 20u
 Rref vsup ibias 1meg
 
-Vclk clk_s 0 PULSE(0 {vdd} 0 0.2n 0.2n {period/2 - 0.2n} {period})
+* Clock: high half is phi1. It starts high, so the operating point is taken in phi1.
+Vclk clk_s 0 PULSE({vdd} 0 {period/2} 0.2n 0.2n {period/2 - 0.2n} {period})
 Rclk clk_s clk 50
 
 * Input flips sign every cycle, 20 ns after each sampling instant, so every select changes from D = +3 to -3
@@ -31,6 +37,13 @@ Xnextp vdd 0 outp vcm phi2 phi2b next_stage
 Xnextn vdd 0 outn vcm phi2 phi2b next_stage
 
 .control
+set num_threads=1
+* preset levels, read in phi1
+op
+alterparam cmc_level = $&xdut.xcore.vcr
+alterparam tg_level = $&xdut.tr
+reset
+
 save v(xdut.xsampler.hi0) v(xdut.xsampler.mid0) v(xdut.xsampler.lo0)
 + v(xdut.xsampler.hi1) v(xdut.xsampler.mid1) v(xdut.xsampler.lo1)
 + v(xdut.xsampler.hi2) v(xdut.xsampler.mid2) v(xdut.xsampler.lo2) v(xdut.phi2d) v(phi2)

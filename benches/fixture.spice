@@ -32,27 +32,32 @@ Rt0 s0 t0 1k
 .ends
 
 * The stage held in its amplify phase for AC and noise: bias, sampler and core with static phases,
-* selects at D = 0, the next stage tracking. DC comes from servos that are open above a few hertz:
-* 1 GH from each output to its summing node, and a transconductor on cmc with 1 F to ground.
+* selects at D = 0, the next stage tracking. The high phases come from vdd through 50 ohm, so a supply
+* tone reaches the switches as it would through the clock drivers. DC comes from servos that are open
+* above a few hertz: 1 GH from each output to its summing node, and 1 Tohm into cmc from a
+* transconductor on 1 F, so the CMFB's capacitors still close the common-mode loop.
+* A 1 GH inductor into cmc, as in the stability bench, left the AC solution lopsided between the
+* halves and read the output noise 8% high, so cmc takes its DC through a resistor.
 .subckt amplify_phase vdd vss vrefp vrefn vcm ibias outp outn topp topn
-Vlow low 0 0
-Vhigh high 0 {vdd}
-Rp1 low phi1 50
-Rp1b high phi1b 50
-Rp1e low phi1e 50
-Rp1eb high phi1eb 50
-Rp2 high phi2 50
-Rp2b low phi2b 50
-Rp2d high phi2d 50
+Rp1 vss phi1 50
+Rp1b vdd phi1b 50
+Rp1e vss phi1e 50
+Rp1eb vdd phi1eb 50
+Rp2 vdd phi2 50
+Rp2b vss phi2b 50
+Rp2d vdd phi2d 50
 Xtrim t4 t3 t2 t1 t0 trim_pins
 Xbias vdd vss ibias vbn vbp vbnc vbpc bias
 Xsampler vdd vss vcm vcm vrefp vrefn vcm topp topn outp outn phi1 phi1b phi1e phi1eb phi2 phi2b phi2d
 + vss vss vss vss vss vss sampler
-Xcore vdd vss topn topp outp outn vcm cmc phi1 phi1b phi2 phi2b t4 t3 t2 t1 t0 vbn vbp vbnc vbpc core
+Xcore vdd vss topn topp outp outn vcm cmc tr tg phi1 phi1b phi2 phi2b t4 t3 t2 t1 t0 vbn vbp vbnc vbpc core
 Lsvp outp topp 1G
+Ltg tr tg 1G
 Lsvn outn topn 1G
-Gcm 0 cmc value={1e-6*(v(outp) + v(outn) - 2*v(vcm))}
-Ccm cmc 0 1
+Gcm 0 cms value={1e-6*(v(outp) + v(outn) - 2*v(vcm))}
+Ccm cms 0 1
+Rcm cms 0 1e12
+Rcmc cms cmc 1e12
 Xnextp vdd vss outp vcm phi2 phi2b next_stage
 Xnextn vdd vss outn vcm phi2 phi2b next_stage
 .ends

@@ -13,6 +13,7 @@ xladder vrefp vrefn 0 r1 r2 r3 r4 r5 r6 ladder
 btemp tkelvin 0 v = temper + 273.15
 
 .control
+set num_threads=1
 op
 let current = -i(vp)
 echo "tap1_v = $&v(r1)"

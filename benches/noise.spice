@@ -31,8 +31,9 @@ Iref2 vsup ibias2 20u
 Rref2 vsup ibias2 1meg
 Xssampler vdd 0 sinp vcm vrefp vrefn vcm stopp stopn soutp soutn sphi1 sphi1b sphi1e sphi1eb sphi2 sphi2b sphi2d
 + 0 0 0 0 0 0 sampler
-Xscore vdd 0 stopn stopp soutp soutn vcm scmc sphi1 sphi1b sphi2 sphi2b st4 st3 st2 st1 st0 svbn svbp svbnc svbpc core
+Xscore vdd 0 stopn stopp soutp soutn vcm scmc str stg sphi1 sphi1b sphi2 sphi2b st4 st3 st2 st1 st0 svbn svbp svbnc svbpc core
 Lstp stopp vcm 1G
+Lstg str stg 1G
 Lstn stopn vcm 1G
 Gscm 0 scmc value={1e-6*(v(soutp) + v(soutn) - 2*v(vcm))}
 Cscm scmc 0 1
@@ -43,6 +44,7 @@ Vnin nin 0 dc 0 ac 1
 Rnin nin 0 1meg
 
 .control
+set num_threads=1
 * C + Cp: admittance of the summing node at 1 MHz
 alter @itop[acmag] = 1
 ac lin 1 1meg 1meg
@@ -59,9 +61,16 @@ let c_parasitic_f = $c_total - c_sample_f
 echo "c_sample_f = $&c_sample_f"
 echo "c_parasitic_f = $&c_parasitic_f"
 
-* amplifier and switches in the amplify phase, integrated at the output
+* amplifier and switches in the amplify phase, integrated at the amplifier's outputs
 noise v(outp,outn) vnin dec 20 1k 10g
+let onoise_output_v = onoise_total
+echo "onoise_output_v = $&onoise_output_v"
+
+* The same across the next stage's hold capacitors, where the residue is sampled: the hold switches
+* band-limit what reaches them. One summary point keeps every device's share in the integrated plot.
+noise v(xstage.xnextp.hold,xstage.xnextn.hold) vnin dec 20 1k 10g 1
 let onoise_total_v = onoise_total
 echo "onoise_total_v = $&onoise_total_v"
+print all > noise_devices.txt
 .endc
 .end

@@ -2,7 +2,6 @@ Open-loop AC of the amplifier core with the stage's loading
 .option scale=1e-6
 .include trim_codes.spice
 .include fixture.spice
-.param target = 0
 
 * supplies and references
 vddc vddcs 0 {vdd}
@@ -28,17 +27,21 @@ rp2b p2bs phi2b 50
 xtrim t4 t3 t2 t1 t0 trim_pins
 
 xbias vddb 0 ibias vbn vbp vbnc vbpc bias
-xdut vddc 0 inp inn outp outn vcm cmc phi1 phi1b phi2 phi2b t4 t3 t2 t1 t0 vbn vbp vbnc vbpc core
+xdut vddc 0 inp inn outp outn vcm cmc tr tg phi1 phi1b phi2 phi2b t4 t3 t2 t1 t0 vbn vbp vbnc vbpc core
 
 * differential input: AC drive plus an offset servo that is open above a millihertz
 vac acs 0 dc 0 ac 1
-gsv sv 0 value={1e-6*(v(outp) - v(outn) - target)}
+vtgt tgt 0 0
+gsv sv 0 value={1e-6*(v(outp) - v(outn) - v(tgt))}
 csv sv 0 1
 rsv sv 0 1e12
 eip ips vcm value={0.5*(v(acs) + v(sv))}
 ein ins vcm value={-0.5*(v(acs) + v(sv))}
 rip ips inp 50
 rin ins inn 50
+
+* string gate held at the gate shift's reference, where the shift settles with the outputs at vcm
+ltg tr tg 1g
 
 * common-mode servo on cmc
 gcs 0 cmc value={1e-6*(v(outp) + v(outn) - 2*v(vcm))}
@@ -72,8 +75,7 @@ save outp outn
 set worst = 1000
 set first = 1
 foreach tgt 0 -0.8 -0.6 -0.4 -0.2 0.2 0.4 0.6 0.8
-  alterparam target = $tgt
-  reset
+  alter vtgt dc = $tgt
   op
 
   * latched when the servo lost the output difference or the common mode
@@ -111,8 +113,7 @@ echo "gain_db = $gain0"
 echo "gain_swing_db = $worst"
 
 * GBW from the -20 dB/decade region; the 0 dB crossing itself is lifted by feedforward through the feedback caps
-alterparam target = 0
-reset
+alter vtgt dc = 0
 ac lin 1 10meg 10meg
 let gbw = mag(v(outp) - v(outn))*10
 echo "ugf_mhz = $&gbw"

@@ -11,6 +11,7 @@ Rref vsup ibias 1meg
 Xstage vdd 0 vrefp vrefn vcm ibias outp outn topp topn amplify_phase
 
 .control
+set num_threads=1
 save outp outn
 ac lin 1 1meg 1meg
 let supply_gain = mag(v(outp) - v(outn))

@@ -65,6 +65,7 @@ voutn_src outn_src 0 0.9
 routn outn_src outn 1
 
 .control
+set num_threads=1
 * Capacitance in phi2 at 1 MHz: unit 0 returns its current through vrefp,
 * unit 1 through vrefn, unit 2 through vcm and unit 3 through the output
 op
@@ -96,7 +97,9 @@ save v(vdd) v(inp_src) v(inn_src) v(vcm) v(topp) v(topn) v(phi1e) v(phi2d)
 + v(xsampler.hi0) v(xsampler.hib0) v(xsampler.mid0) v(xsampler.midb0) v(xsampler.lo0) v(xsampler.lob0)
 + v(xsampler.hi1) v(xsampler.hib1) v(xsampler.mid1) v(xsampler.midb1) v(xsampler.lo1) v(xsampler.lob1)
 + v(xsampler.hi2) v(xsampler.hib2) v(xsampler.mid2) v(xsampler.midb2) v(xsampler.lo2) v(xsampler.lob2)
-tran 0.02n 230n
+* A largest step of 0.2 ns in place of the 0.02 ns that the step argument alone forces; every
+* figure but track_settle_ns (0.02 ns earlier) matched the 0.02 ns run at tt.
+tran 0.02n 230n 0 0.2n
 let supply = v(vdd)[0]
 let half = 0.5 * supply
 

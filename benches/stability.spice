@@ -32,7 +32,7 @@ rp2b p2bs phi2b 50
 xtrim t4 t3 t2 t1 t0 trim_pins
 
 xbias vddb 0 ibias vbn vbp vbnc vbpc bias
-xdut vddc 0 inp inn outp outn vcm cmc phi1 phi1b phi2 phi2b t4 t3 t2 t1 t0 vbn vbp vbnc vbpc core
+xdut vddc 0 inp inn outp outn vcm cmc tr tg phi1 phi1b phi2 phi2b t4 t3 t2 t1 t0 vbn vbp vbnc vbpc core
 
 * feedback network: 300 fF back from each output, 900 fF to a quiet node, 0.1 pF of parasitic;
 * cextra brings beta from 0.3/1.3 down to 1/5
@@ -76,6 +76,9 @@ edp dmp 0 dms 0 0.5
 edn dmn 0 dms 0 -0.5
 cip dmp inp 1
 cin dmn inn 1
+
+* string gate held at the gate shift's reference, where the shift settles with the outputs at vcm
+ltg tr tg 1g
 
 * common-mode break at cmc: its DC from a servo through 1 GH, a test signal through cinj
 gcs cms 0 value={-1e-6*(v(outp) + v(outn) - 2*v(vcm))}

@@ -1,23 +1,30 @@
-Stage transient: supply ramp, 12 cycles for the CMFB, then a 16-point input ramp over +-0.75 V
+Stage transient: supply ramp, 13 cycles for the CMFB, then a 16-point input ramp over +-0.78 V
 
 .include $ROOT/ip/mdac.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/trim_codes.spice
 
-.param period=200n warmup=12
-.param vstart=-0.75 vstep=0.1
-.func level(k) {k < warmup - 0.5 ? 0 : min(vstart + vstep*(k - warmup), -vstart)}
+.param period=200n warmup=13
 
-* Supply, references and bias, ramped up together over 1 us
-Vsup vsup 0 PWL(0 0 1u {vdd})
+* Ramp: 15 mV either side of every threshold, so that residues reach +-0.34 V,
+* then +-0.65 V and the ends of the full scale at +-0.78 V
+.func magnitude(m) {m < 0.5 ? 0.085 : m < 1.5 ? 0.115 : m < 2.5 ? 0.285 : m < 3.5 ? 0.315
++ : m < 4.5 ? 0.485 : m < 5.5 ? 0.515 : m < 6.5 ? 0.65 : 0.78}
+.func point(j) {j < 7.5 ? -magnitude(7 - j) : magnitude(j - 8)}
+.func level(k) {k < warmup - 0.5 ? 0 : point(k - warmup)}
+
+* Supply, references and bias, ramped up together over 0.2 us. The SC CMFB starts from empty
+* capacitors and keeps about 0.58 of its error from one cycle to the next, so every cycle of
+* ramp is a cycle less of warm-up.
+Vsup vsup 0 PWL(0 0 0.2u {vdd})
 Rsup vsup vdd 0.5
-Vrp vrp_s 0 PWL(0 0 1u 1.3)
+Vrp vrp_s 0 PWL(0 0 0.2u 1.3)
 Rrp vrp_s vrefp 20
-Vrn vrn_s 0 PWL(0 0 1u 0.5)
+Vrn vrn_s 0 PWL(0 0 0.2u 0.5)
 Rrn vrn_s vrefn 20
-Vcm vcm_s 0 PWL(0 0 1u 0.9)
+Vcm vcm_s 0 PWL(0 0 0.2u 0.9)
 Rcm vcm_s vcm 20
-Iref vsup ibias PWL(0 0 1u 20u)
+Iref vsup ibias PWL(0 0 0.2u 20u)
 Rref vsup ibias 1meg
 
 * Clock: high half is phi1, so each conversion samples on the falling edge at k*period + period/2
@@ -34,8 +41,13 @@ Rvn vinn_s vinn 50
 
 * Trim from the committed table, and reset released after the supply ramp
 Xtrim t4 t3 t2 t1 t0 trim_pins
-Vrst rst_s 0 PWL(0 0 1.5u 0 1.5001u {vdd})
+Vrst rst_s 0 PWL(0 0 0.3u 0 0.3001u {vdd})
 Rrst rst_s rst_n 1k
+
+* A largest step of 2 ns in place of the 0.1 ns that the step argument alone
+* would force. Gear integration, because trapezoidal steps ring on nodes behind
+* low source resistances, as they did on the comparator inputs.
+.option method=gear
 
 Xdut vdd 0 vinp vinn vrefp vrefn vcm clk ibias t4 t3 t2 t1 t0 rst_n outp outn code2 code1 code0 phi2 phi2b mdac
 
@@ -44,9 +56,10 @@ Xnextp vdd 0 outp vcm phi2 phi2b next_stage
 Xnextn vdd 0 outn vcm phi2 phi2b next_stage
 
 .control
+set num_threads=1
 save v(vinp) v(vinn) v(outp) v(outn) v(vrefp) v(vrefn) v(vcm) v(vdd) v(vsup) v(ibias)
 + v(code2) v(code1) v(code0) v(xdut.phi1e) v(phi2) i(vsup) i(vrp) i(vrn) i(vcm)
-tran 0.1n 5.65u
+tran 0.1n 5.85u 0 2n
 
 let vindiff = v(vinp) - v(vinn)
 let residue = v(outp) - v(outn)
@@ -60,7 +73,7 @@ let pinpower = -v(vdd)*i(vsup) - v(vrefp)*i(vrp) - v(vrefn)*i(vrn) - v(vcm)*i(vc
 echo "conversions = 16"
 let conv = 0
 while conv < 16
-  let search = (conv + 12)*200n + 50n
+  let search = (conv + 13)*200n + 50n
   meas tran tsample when v(xdut.phi1e)=0.9 fall=1 td=$&search
   let search = tsample + 10n
   meas tran tend when v(phi2)=0.9 fall=1 td=$&search

@@ -163,7 +163,8 @@ vt0 t0s 0 {t0}
 rt0 t0s t0 1k
 
 xbias vddb 0 ibias vbn vbp vbnc vbpc bias
-xdut vddc 0 inp inn outp outn vcm cmc phi1 phi1b phi2 phi2b t4 t3 t2 t1 t0 vbn vbp vbnc vbpc core
+xdut vddc 0 inp inn outp outn vcm cmc tr tg phi1 phi1b phi2 phi2b t4 t3 t2 t1 t0 vbn vbp vbnc vbpc core
+ltg tr tg 1g
 
 * servos on the input difference and on cmc, open at 1 Hz
 vac acs 0 dc 0 ac 1

@@ -83,3 +83,11 @@ def test_garbled_records_fail():
 def test_figures_reads_only_whole_lines():
     values = figures("gain_db = 93.5\nnot = a number\n  power_mw = 2.1e0 \nx = 1 2\n")
     assert values == {"gain_db": 93.5, "power_mw": 2.1}
+
+
+def test_ramp_near_every_threshold_and_at_the_ends_gives_zero_error_when_ideal():
+    inner = np.array([0.085, 0.115, 0.285, 0.315, 0.485, 0.515, 0.65, 0.78])
+    vin = np.concatenate([-inner[::-1], inner])
+    code, residue = ideal_stage(vin, 0.7995)
+    assert np.abs(residue).max() == pytest.approx(0.7215, abs=1e-6)
+    assert error_lsb(vin, code, residue, np.full(16, 0.7995)) == pytest.approx(0.0, abs=1e-9)

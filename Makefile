@@ -8,7 +8,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/mdac_cosim.so
 STAGE_RUN := build/signoff/mdac.sim.stage/spec/stage/tt
 
-.PHONY: all logic stage trim test once clean
+.PHONY: all logic stage trim test once crossings clean
 
 all: logic stage
 
@@ -18,12 +18,25 @@ logic: $(COSIM_LIB)
 # vlnggen names the library after a .v argument, and with .sv sources alone it writes .so and _obj_dir/ into the
 # current folder, so we run it in a fresh build/cosim and rename the result. A fresh folder also keeps out a
 # stale inputs.h, which makes vlnggen refuse to run. It exits with 0 even when Verilator fails, so the mv is
-# what stops make.
-$(COSIM_LIB): $(LOGIC_RTL) Makefile
+# what stops make. The library does not depend on this Makefile: a rebuild under a running stage deck voids it.
+$(COSIM_LIB): $(LOGIC_RTL)
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- -j 2 --top-module mdac_cosim $(abspath $(LOGIC_RTL))
 	mv $(COSIM_DIR)/.so $@
+
+# Drawn core and its picture
+PYTHON_EXE ?= python3
+CORE_GDS := build/layout/core.gds
+
+# The script takes a second, so it runs every time: a patched copy must never keep a stale GDS.
+.PHONY: layout layout-picture
+layout:
+	mkdir -p $(dir $(CORE_GDS))
+	$(PYTHON_EXE) layout/core.py $(CORE_GDS)
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/render.py $(CORE_GDS) doc/core_layout.png 500
 
 # Whole stage at tt: one line a conversion (index, input, code, residue, Vref at the pins)
 stage: logic
@@ -38,11 +51,18 @@ trim:
 once: logic
 	signoff sim benches/once.toml dac_timing --corner tt
 
+# Single runs at the crossings of process, supply, temperature and passives, outside CI
+CROSSING_BENCHES := ota_ac settling stage stage_overrange trim_sweep
+crossings: logic layout
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j 3 --out build/signoff/crossings
+	grep '^conversion ' build/signoff/crossings/spec/stage_overrange/*/run.log
+
 # What CI runs: the measurement code's tests, then sign-off, whole
-test: logic
+test: logic layout
 	python3 -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending
+	signoff run -j 1 signoff/core.toml
 	signoff run signoff/mdac.toml
 
 clean:

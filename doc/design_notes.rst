@@ -2,7 +2,9 @@ Design notes
 ============
 
 These notes keep each design failure met while building the stage, with its cause and the fix that went in.
-Figures name the run that made them. All of them come from schematics (no layout is drawn yet).
+Figures name the run that made them and say whether it simulated the schematic or the extracted core
+(capacitance only). The core is now drawn and every bench that holds it simulates its extracted netlist, so a
+schematic figure from such a bench dates from before the drawing.
 
 Amplifier core
 --------------
@@ -10,15 +12,53 @@ Amplifier core
 The core is a folded cascode with an NMOS low-Vt input pair, PMOS folding sources and cascodes, and NMOS
 cascodes and sinks. The cross-coupled feedback pair is a pair of low-Vt source followers, each with its own
 weak-inversion sink, and the trim string sits between their sources. Each follower is split into eight units:
-one feeds the opposite folding node and seven dump into vdd. The fed-back current is then an eighth of the
-string's current, so R can be eight times smaller for the same Ro. Because the string's time constant grows
-with R squared, this is what keeps it near 0.2 us (1.3 Mohm and about 150 fF of channel, an estimate).
+one feeds the opposite folding node and seven dump into vdd, so the fed-back current is an eighth of the
+string's current and R can be eight times smaller for the same Ro. The string's gate is driven by a
+switched-capacitor level shift from the outputs' common mode (``ip/gateshift.spice``), and the SC CMFB takes
+its refresh reference from a replica of one half of the amplifier.
 
-The feedback pair cancels the output conductance at one output level only, so the gain over the swing is set by
-how little the cascodes' conductance moves with the output. The folding sources run at about 0.14 V of
-saturation voltage and are held 0.25 V below vdd by a replica of the cascode in the bias, which leaves the rest
-of the headroom to the cascodes at every supply and process. Over the swing the gain at tt, 27 C, 1.8 V is
-94.3, 93.3, 90.6, 86.7 and 81.2 dB at 0, 0.2, 0.4, 0.6 and 0.8 V of differential output (ota_ac, schematic).
+Every wide device is written as the fingers that are drawn (24/2 folding-source fingers, 27/1.5 P cascode
+fingers, 16/2 tail units), because the models' width-dependent terms make one 500 um gate a different device
+from forty 12.5 um ones. The table below gives the sizes of the second pass and what each one buys.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 48
+
+   * - Group
+     - Size
+     - Reason
+   * - tail
+     - 30 units of 16/2, about 540 uA
+     - pair current for gm at the larger load
+   * - input pair
+     - 3 fingers of 13/0.5 lvt a side
+     - near weak inversion, so the pair's share of the noise rises; the summing node's Cp stays near 70 fF
+   * - folding sources
+     - 36 fingers of 24/2 a side, about 335 uA
+     - about 60 uA more than the pair takes, for the cascode branch
+   * - P cascodes
+     - 9 fingers of 27/1.5 a side
+     - L = 1.5 holds the gain at 1.3 V out; L = 2 makes R/Ro drift too far (see below)
+   * - N cascodes
+     - 6 fingers of 16/2 a side
+     - L = 2 for output resistance at 0.5 V out and 85 C. A finger is at most 16 um wide, so that every
+       diffusion stays within 15 um of a substrate tap (latch-up rule LU.2)
+   * - sinks
+     - 6 fixed and 6 CMFB-controlled units of 4/2 a side
+     - fixed to controlled 1:1, as in the replica
+   * - differential load
+     - 0.7 pF MIM between outp and outn
+     - band-limits the noise without loading the common-mode loop
+   * - CMFB reference
+     - a third of one half, finger for finger
+     - vcr is where cmc must sit for the outputs to be at vcm
+   * - vbpc branch
+     - 80 uA (four times the first cut)
+     - pulls vbpc back within nanoseconds after the folding nodes kick it
+   * - trim string
+     - 0.42/0.45 lvt units, 14 fixed and 31 switched a half
+     - a short string, so its distributed RC is four times faster than with 0.9 um units
 
 .. list-table::
    :header-rows: 1
@@ -76,6 +116,43 @@ of the headroom to the cascodes at every supply and process. Over the swing the 
    * - The string's overdrive fell to 0.42 V when the bias mirrors went to L = 2.
      - The gate bias device's current moved.
      - A gate bias device of 8/2 (0.49 V of overdrive).
+   * - The first cut's core, drawn with its 500 um folding sources and 160 um cascodes as 12.5 and 10 um
+       fingers, gave 84.2 dB at tt against the schematic's 94.3 dB, and its latch edge moved by seven codes
+       (core_ac, extracted). The schematic with the same fingers gave 85.1 dB.
+     - The models' width-dependent terms: one wide gate is not the device that is drawn.
+     - Every wide device is written as its fingers in the schematic.
+   * - A CMFB reference scaled to an eighth with 2 and 4 um devices put the outputs 16 to 24 mV below vcm
+       (ota_ac servo, all corners).
+     - Narrow-width threshold shift of the small replica devices against the 16 um units.
+     - The replica is built of the same fingers as the amplifier, at a third. The outputs now sit within
+       1 mV of vcm at every corner (cmc against vcr at the ota_ac operating point).
+   * - The settling residue stopped at 0.67 V instead of 0.8 V, and vcr sat at 0 V in the transient.
+     - The replica's tail was not scaled with the rest, so it took all the replica source's current and the
+       cascoded diode starved.
+     - The replica's tail scaled with the rest.
+   * - P cascodes of L = 2 (and 1.75) made the core latch at 0 C and 1.89 V at the codes the rule chose.
+     - Higher cascode gain widens the drift of Ro over supply, and the 6-code back-off no longer covers it.
+     - L = 1.5, which still lifts the gain at 1.3 V out (gain_swing 73.7 dB at ss_cold, 85 C, 1.71 V against
+       68.4 dB in the first cut).
+   * - After the current went up the latch edge sat at codes 28 to 29, at the top of the 5-bit range.
+     - Lower Ro needs a smaller R.
+     - The fixed part of the string was resized until the edges sat at 25, 26 and 23 (tt, ss, ff).
+   * - Settling at ss_cold, 85 C took 76 to 79 ns, with a -0.5 mV tail that decayed over about 25 ns.
+     - The folding nodes kick vbpc up by 100 mV through 4.8 pF of cascode gate when the pair steers the
+       whole tail, and the bias pulled it back with only 20 uA.
+     - The vbpc branch runs at 80 uA: 59.6 ns at ss_cold, 85 C (settling, schematic). A string of 0.45 um
+       units at a 1/8 split, tried first, did not move the tail, and was kept for its faster RC.
+   * - The gate shift settles 7 to 15 mV below its reference (gainerr, schematic).
+     - Charge injection of the shift's switches onto about 0.2 pF of string gate, and the outputs' own
+       common-mode error of 3 to 4 mV.
+     - Not fixed: it is below one trim code (about 19 mV of overdrive), and a project row holds it within
+       16 mV. Doubling the shift capacitors brought it from -12.7 to -8.4 mV at tt.
+   * - The gain over the swing stayed under the 74 dB row at ss_cold, 85 C, 1.71 V after three changes on
+       the P side (69.3, 71.5 and 74.7 dB, the last latching at 0 C and 1.89 V, ota_ac, schematic).
+     - The N cascodes, three 16/1 fingers a side, lost their output resistance at 0.5 V out and 85 C.
+     - Six fingers of 16/2 a side, and the replica's N cascode at 16/2 as well (two fingers, a third). The
+       codes were retrimmed on the extracted core to 17, 20 and 15 (tt, ss, ff). gain_swing is now 75.56 dB
+       at its worst point, ss_cold, 85 C, 1.71 V (ota_ac, 27 points, extracted).
 
 Comparator, ladder, sampler and clock
 -------------------------------------
@@ -96,9 +173,12 @@ Comparator, ladder, sampler and clock
    * - The outer thresholds moved about 9 mV inwards.
      - Common-mode kick on the reference taps.
      - Minimum-length kickback dummies under each input, driven through two inverters.
-   * - At ss_cold the first decision after the operating point was lost with a tail of W = 4.
-     - Not explained. W = 2 failed at ff_hot.
-     - W = 4 kept. The block deck discards its first cycle, and the stage spends 12 cycles before it measures.
+   * - At ss_cold the first decision after the operating point was lost with a tail of W = 4 (W = 2 failed at
+       ff_hot).
+     - The StrongARM tail floated during reset. It crept up through the input pairs after each decision and
+       sat higher at the operating point than after 100 ns of reset, so the first decision had an offset of
+       its own (up to 4 mV at the outer threshold, tt).
+     - A reset device on the tail (xrt). The decision row now judges the first decision too.
    * - The clock generator's delay cells were about four times slower than planned.
      - Long channels on both inverters of a cell.
      - Fewer cells.
@@ -111,6 +191,20 @@ Comparator, ladder, sampler and clock
    * - At ss_cold the sampler's standard-Vt gates near vcm were barely on (17.5 mV top-plate error).
      - Threshold plus body effect at 0.9 V.
      - Low-Vt transmission gates throughout.
+   * - At ff_hot the stage error followed the DAC code rather than the residue (function row, schematic).
+     - Charge injection of the top-plate transmission gates. The share of a switch's channel charge that
+       stays on the top plate depends on the bottom path's resistance, which follows the input, and it left
+       0.85 mV of differential residue error at ff_hot.
+     - Lone low-Vt PMOS top-plate switches of 8/0.35, which leave under 0.07 mV and settle the top plates
+       as fast as the old gate (sampler_tb, ss_cold).
+   * - The comparator offset row (40 mV) was missed at ss_cold: 45.1 mV, sample 18 of 20
+       (comparator_offset, schematic).
+     - Most of the offset is the cross-coupled latch's, which the input pairs' gain hardly divides. Doubling
+       the input pairs' width barely moved it. Four times the latch area at L = 0.15 reached 27 mV, but its
+       drain capacitance moved the inner thresholds by more than 5 mV at tt.
+     - The latch at L = 0.3, twice the area at the same width: worst 37.2 mV at ss_cold, 30.9 mV over tt and
+       ff_hot, and the 5 mV decisions still right at the three corners (comparator_tb, delay 0.55 ns at tt,
+       0.76 ns at ss_cold, 0.43 ns at ff_hot).
 
 Benches
 -------
@@ -138,6 +232,173 @@ Benches
    * - .noise aborted.
      - Its input source had no AC value, and a ``save`` list left it nothing to save.
      - A dummy input source with ``ac 1``, and no save list in the noise deck.
+   * - Comparator decisions moved by several mV, and the 5 mV decision row had passed only under the
+       trapezoidal rule. The gain-error deck's input read rang by 0.6 mV at tt.
+     - Trapezoidal steps ring on nodes behind low source resistances, such as the comparator inputs behind
+       50 ohm, whose time constant is a few ps.
+     - The comparator decks and the settling, gain-error and stage decks use ``method=gear`` with an explicit
+       largest step: 1 ns in settling and gainerr, 2 ns in stage and 5 ns in comparator_offset (comparator_tb
+       keeps its 0.05 ns step). The decision row was re-examined under gear and is judged there.
+   * - psrr read 81.7 dB with the common-mode loop open.
+     - The fixture held cmc on 1 F, so the CMFB did nothing at 1 MHz, and the phases came from an ideal source
+       rather than the rippled supply. A 1 GH inductor into cmc, as in the stability bench, puts an inductor
+       into the CMFB node, and it left the AC solution lopsided between the halves (output noise 8% high).
+     - A transconductor servo on 1 F feeds cmc through 1 Tohm, so the CMFB's own capacitors close the loop
+       at 1 MHz, and the high phases come from vdd through 50 ohm. About 96 dB (psrr, schematic, before the
+       N cascodes were lengthened).
+   * - A stage run was void.
+     - The logic's d_cosim library was rebuilt under the running stage deck.
+     - The library depends on the RTL only, not on the Makefile, so an edit of the Makefile does not rebuild
+       it. It must not be rebuilt while a stage deck runs.
+   * - The noise bench put 78% of the output noise under 'other' once the core was extracted.
+     - The extracted core is flat (X0, X1 and so on), so the schematic's instance paths matched nothing.
+     - The noise post groups the extracted core's transistors by their nets (a gate on vbp with a drain on a
+       folding node is a folding source, and so on), read from the run's own netlist.
+   * - A clean-clone CI run stopped in pytest once the noise post read the run's netlist.
+     - The post's test built a run folder without ``cells.spice``, which the post now needs to group the
+       extracted core's devices.
+     - The test writes a small netlist into its folder, and a new test checks that a missing or coreless netlist
+       fails the post.
+   * - A comparator deck with a largest step of 0.5 ns (or 0.1 ns) ran seven (or two) times faster but lost
+       a 5 mV decision at ss_cold and at ff_hot.
+     - A StrongARM that regenerates from 5 mV needs the step to follow its first few hundred picoseconds.
+     - comparator_tb keeps the 0.05 ns step that its step argument sets. The sampler deck takes 0.2 ns,
+       which moved only its track settling time, by 0.02 ns.
+   * - A gain-error run spent a fifth of its time reading its own netlist twice.
+     - ``alterparam`` needs a ``reset``, which reads the netlist again. The preset levels were passed that way.
+     - Ideal switches hold cmc and the string's gate on sources that ``alter`` sets, closed for the first 5 ns
+       of the transient, and ota_ac alters a source for its output target instead of a parameter.
+   * - The stage bench printed -21.4 mV of output common-mode error at its first conversion (tt, extracted
+       core, supply ramp of 1 us, 12 warm-up cycles).
+     - The SC CMFB keeps about 0.58 of its error from one cycle to the next, and two or three cycles after the supply
+       ramp the outputs leave by about 0.9 V together and start over. Holding cmc and the string's gate on their
+       levels until the ramp ends did not stop that excursion, so it is not the CMFB's empty capacitors. A 1.2 us run
+       of the stage deck (tt, extracted core) shows the mechanism. The gate shift's reference tr is a 0.42/3.5 diode
+       fed by a PMOS source, a node of high resistance, and in phi1 the shift's capacitors dump onto it the charge
+       that the outputs' common mode put on them in phi2. While the common mode is still high after the ramp, tr
+       climbs from 0.35 V to 1.5 V over four cycles, the string's gate follows it in phi2, and the lower R
+       strengthens the positive feedback. The common mode reaches the rail before the CMFB pulls it back.
+     - Not fixed in the core yet: a stiffer tr (a wider diode or a follower) would end the excursion but moves the
+       string's overdrive and so every trim code. A supply ramp of 0.2 us and 13 warm-up cycles leave -6.7 mV at tt,
+       -5.8 mV at ss_cold and -8.8 mV at ff_hot (stage, extracted core), against the 5 mV aimed for. About -4.8 mV of
+       that is how the common mode moves with a 0.72 V residue (the last conversion reads -4.8 mV at tt), and later
+       conversions read -1 to -2 mV. The residues did not move by more than 10 uV between the 1 us and 0.2 us ramps.
+       With the levels held and only 4 warm-up cycles, the first conversions carried up to -0.35 V of common-mode
+       error and the first residue was 6 mV off, so the stage keeps its 13 cycles.
+
+Gain error at ss_cold
+---------------------
+
+The gain-error row is missed at ss_cold: -0.186% as mean minus three sigma over 20 samples (mean -0.088%, sigma
+0.033%, CI run, extracted core), while tt (-0.097%) and ff_hot (-0.091%) meet it. Without mismatch at ss_cold,
+0 C, the slope over +-0.16 V of residue is -0.086% and the slope over +-0.8 V is -0.036%, so the small signal is
+the problem. The +-0.16 V residues fall 0.13 mV short of 4 vin and the +-0.8 V ones 0.29 mV, far from
+proportional.
+
+The open-loop gain does not explain it. ota_ac gives 89.4 dB at zero output and 82.6 dB at +-0.8 V there, and
+84 dB or more in each of the 20 mismatch samples, about 0.02% of gain error. Moving the string's gate by 6 or
+12 mV, as the gate shift does (-5.9 mV), changes that gain by less than 0.6 dB. Doubling the top-plate switches
+changed no residue by more than 10 uV.
+
+Reading the residue earlier shows the cause (gain-error deck without mismatch, extracted core). At ss_cold, 0 C
+a +0.16 V residue reads 0.159594 V 30 ns before the read instant, 0.159816 V 10 ns before and 0.15987 V at it,
+still rising. The full-range residues are settled, and at tt neither moves by more than 5 uV over those 30 ns.
+Small steps at the slow, cold corner keep a slow tail of a few hundred microvolts, which the settling row, with
+its 0.8 V step at tt, ss_cold and ff_hot, does not catch.
+
+The tail is not in the positive feedback. On the schematic at ss_cold, 0 C the +0.16 V residue still rises by 0.22
+mV over the last 30 ns of phi2 with the feedback units' drains moved to vdd (no fed-back current), with the trim
+code at 16 or 24 instead of 20, and with twice the follower current. Holding the string's gate or cmc on an ideal
+source leaves it too, and so does taking the next stage's load away (extracted core: 0.16 mV over the last 30 ns
+without it, 0.28 mV with it, 0.18 mV with low-Vt switches in the next stage). What moves with it is the summing
+node's common mode: the start of phi2 kicks it by 1.5 to 2 mV, and it recovers with a time constant of about 20 ns
+(extracted core), while the summing node's differential error decays alike, from 0.83 mV 30 ns into phi2 to 33 uV
+at the read instant. The full-range residues show the same slow recovery, of opposite sign and about 0.25 mV,
+after a larger kick. The conversion from that common mode to the differential output is not found yet, so the row
+stays open.
+
+Removing the tail alone would not meet the row. Three sigma of the 20 samples is 0.075% at tt and 0.099% at
+ss_cold (CI run), from the capacitors' mismatch, the gain's spread and at ss_cold the tail's (not separated), so
+the mean may stray by only 0.025% at tt and hardly at all at ss_cold, where the gain at +-0.8 V (82.6 dB) alone
+costs about 0.03%. Meeting it at ss_cold takes both a fix for the tail and a smaller sigma, which larger units buy
+as the square root of their capacitance (450 fF units for 0.82 of today's sigma) at the cost of load, settling
+time and current.
+
+CI time
+-------
+
+CI may run on 2 cores within 120 minutes, so the whole ``.ci/run`` must stay under 100 CPU-minutes. The clean-clone
+run of ``.ci/run`` with the extracted core took 14 min 45 s of wall time and 80.1 CPU-minutes (78.1 user and 2.1
+sys) on 8 cores. The table gives each bench's time, summed over its runs from the times of each run's files in that
+run (single-threaded runs, so close to their CPU time), beside one run of the bench at tt on the extracted core
+with the decks as they stood before they were shortened (``signoff sim ... --corner tt -j 1``, user time). A table
+of the same benches on the schematic, before the core was drawn, was not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 22 22 22
+
+   * - Bench
+     - Runs in CI
+     - CI, minutes in all
+     - CI, seconds a run
+     - Earlier decks, seconds a run
+   * - gainerr
+     - 66
+     - 35.1
+     - 32
+     - 50
+   * - stage
+     - 3
+     - 19.8
+     - 395
+     - 408
+   * - settling
+     - 6
+     - 6.0
+     - 60
+     - 68
+   * - ota_ac
+     - 27
+     - 5.0
+     - 11
+     - 14
+   * - comparator_offset
+     - 60
+     - 3.5
+     - 3.5
+     - 5.2
+   * - comparator_tb
+     - 3
+     - 3.0
+     - 61
+     - 70
+   * - psrr
+     - 60
+     - 2.6
+     - 2.6
+     - 5.8
+   * - core_ac (signoff/core.toml, without its fault run)
+     - 27
+     - 1.4
+     - 3.1
+     -
+   * - noise, stability, clkgen_tb, sampler_tb, ladder_tb
+     - 18
+     - 2.2
+     -
+     -
+
+The gain-error runs are the largest share. Each one reads a netlist of about 700 transistors with their mismatch
+parameters (about 13 s of its time) and integrates five cycles with the clock's edges. What shortened the decks:
+one thread a run, the gain-error presets set with ``alter`` instead of a ``reset`` (which read the netlist twice),
+one warm-up cycle after the presets instead of two, a final-value window of 220 ns instead of 380 ns in settling
+(the residue is within 1 uV of its later value from 200 ns on), and a largest step of 0.2 ns in the sampler deck.
+The stage deck runs about as long as before, with 13 warm-up cycles after a shorter supply ramp (see above). The
+stage runs at 2 ns and gainerr and settling at 1 ns. Against the 0.1 ns that ``tran 0.1n`` alone would pin,
+gainerr moved no residue by more than 17 uV (0.001% of gain error) and took 73 s instead of 30 s, and settling
+read 57.0 ns instead of 57.5 ns and took 148 s instead of 53 s (tt, 85 C for settling, extracted core, one run of
+each).
 
 Runs outside CI
 ---------------
@@ -148,26 +409,376 @@ D = -3 at each latch edge. No unit ever had two of its three channels conducting
 in no cycle did the channel of the previous code rise above 0.3 V on its gate (``old_code_pulses = 0``, largest
 stray 2.5 mV). This run was made at tt only.
 
+CMFB and gate-shift presets (gain-error block deck, tt, schematic). The transient block decks start in phi1, read
+vcr and tr from an operating point, and preset cmc and the string's gate to them with .ic before two warm-up
+cycles. With the presets the output common-mode error at the first measured conversion was +9.65 mV, and
+-71.3 mV without them.
+
+Crossings
+---------
+
+The locked corners pair the slow process with cold and the fast one with hot. The runs below cross them the
+other way, once and outside CI, with ``make crossings`` (configuration ``benches/crossings.toml``). Every figure
+in this section comes from that run, on the extracted core (capacitance only) with the other blocks from their
+schematics, one run per corner and no mismatch. Each corner keeps its process's committed trim code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 16 24 16
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+     - Trim code
+   * - ss_hot_low
+     - ss
+     - 1.71 V
+     - 85 C
+     - low
+     - 20
+   * - ff_hot_low
+     - ff
+     - 1.71 V
+     - 85 C
+     - high
+     - 15
+   * - ff_cold_high
+     - ff
+     - 1.89 V
+     - 0 C
+     - high
+     - 15
+
+ss_hot_low is the slow process hot at low supply. ff_hot_low is the fast process at the same point, where the P
+side has the least headroom. ff_cold_high is where the gain is highest and the code sits nearest its latch edge.
+Each corner ran ota_ac, settling and stage, and the over-range and trim sweep decks described below. Stability,
+gain error, noise, PSRR and the block benches were not run at the crossings. The figures below are from a run
+with the circuits and decks of the CI run (comparator latch at L = 0.3, stage deck with its 0.2 us supply ramp
+and 13 warm-up cycles). An earlier run with the older stage deck (1 us ramp, 12 cycles) read -20 to -21 mV of
+common-mode error at the first conversion, and the same gains, settling times and stage errors within 0.01 LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 12 12 14 20
+
+   * - Corner
+     - gain_db
+     - gain_swing_db
+     - ugf_mhz
+     - settle_ns
+     - err_lsb
+     - cm_error_mv
+   * - ss_hot_low
+     - 83.8
+     - 75.6
+     - 134
+     - 55.8
+     - 0.32
+     - -7.6
+   * - ff_hot_low
+     - 85.1
+     - 77.5
+     - 112
+     - 53.9
+     - 0.24
+     - -8.3
+   * - ff_cold_high
+     - 102.4
+     - 90.7
+     - 131
+     - 47.0
+     - 0.07
+     - -6.5
+
+The first three columns are from ota_ac, settle_ns from settling, and err_lsb and cm_error_mv from stage. Every
+figure meets its locked limit (gain at least 80 dB, settling at most 90 ns, stage error at most 0.5 LSB) and the
+project's gain_swing row (at least 74 dB). The common-mode error is the stage deck's, read at its first conversion
+(-0.78 V in, -0.72 V of residue). The stage draws 1.81, 1.83 and 2.02 mW at the three corners.
+
+Over-range (``benches/stage_overrange.spice``). The whole stage starts with the stage deck's earlier power-up
+(1 us supply ramp, 12 warm-up cycles, clock and d_cosim logic) and then converts +1.0, -1.0, +0.28, -0.28, 0,
++1.0, -0.28, -1.0, +0.28 and 0 V. Each conversion is read at the stage deck's instants and prints its input,
+code, residue, the error of (D x Vref + residue)/4 against the input in 12-bit LSB, and the output common mode
+against vcm. The in-range points lie 20 mV from the nearest threshold and leave residues of +-0.32 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - residue at +-1.0 V
+     - worst in-range error
+     - common mode at +-1.0 V
+     - common mode in range
+   * - ss_hot_low
+     - +-1.47 V
+     - 0.10 LSB
+     - -70 to -74 mV
+     - +3 to +14 mV
+   * - ff_hot_low
+     - +-1.48 V
+     - 0.06 LSB
+     - -73 to -76 mV
+     - +5 to +15 mV
+   * - ff_cold_high
+     - +-1.57 V
+     - 0.01 LSB
+     - +6 to +11 mV
+     - -24 to -6 mV
+
+At +-1.0 V the code is 6 or 0 and the amplifier clips the residue short of the ideal +-1.6 V. Every in-range
+conversion, the ones right after an over-range included, rebuilds its input within the figures above before any
+offset is removed, so nothing latches and nothing is carried into the next cycle. At 1.71 V the settled common
+mode of a clipped conversion sits 70 to 76 mV below vcm, beyond the 50 mV that the deck flags, and it is back
+within 16 mV at the next conversion. Within phi2 the common mode swings by up to 300 mV at an over-range
+conversion and up to 142 mV at the in-range conversion after it, against 59 to 61 mV at -0.28 V after +0.28 V.
+The common-mode error is not a locked row.
+
+Trim sweep (``benches/trim_sweep.spice``). The core sits in the ota_ac fixture, held in phi2 with the same loads,
+and one transient steps the trim pins code by code, 2 us a code, from the corner's code down to 0, up to 31 and
+back. A DC operating point per code cannot show whether the core comes back from a latched state, so the state is
+carried through the transient from one code to the next. The servo is proportional (the input difference is a
+fifth of the output's distance from its target), because an integrating servo like the AC bench's cannot be both
+stable and fast at 100 dB. Each code's gain is the change of the output difference, held at +0.1 V and then
+-0.1 V, over the change of the input difference that holds it, and it is printed negative where the two move
+apart, which marks a code at which the core alone would latch. The latch flag is set as in ota_ac, when the
+output difference is more than 20 mV off its target or the common mode more than 50 mV off vcm. A servo at 1/5
+still holds a core whose gain has turned negative, so at code 31 it is let go for 150 us with the input difference
+at zero, to see whether the core runs to the rails, and then closed again for the way back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 16 14 26
+
+   * - Corner
+     - at the code
+     - at code 0
+     - first negative code
+     - at code 31
+     - released at code 31
+   * - ss_hot_low
+     - 83.7 dB
+     - 79.5 dB
+     - none
+     - 119.3 dB
+     - -0.09 V, held
+   * - ff_hot_low
+     - 85.0 dB
+     - 81.3 dB
+     - 27
+     - -88.0 dB
+     - -0.69 V, running away
+   * - ff_cold_high
+     - 102.2 dB
+     - 87.9 dB
+     - 18
+     - -80.3 dB
+     - -1.15 V, at the rail
+
+Every code gave the same gain on the way out and on the way back, to the printed resolution, and the gain turned
+negative at the same code going up and coming down, so the sweep shows no hysteresis. Once the servo was closed
+again, code 31 read the same gain as before the release (where the outputs had reached the rail at ff_cold_high),
+so the core comes back from a latched state, and it was back at its first gain by the time the code returned to the
+corner's. The released core at ff_hot_low was still moving away from zero after 150 us. It runs away more slowly
+than at ff_cold_high because its negative gain is larger (-88.0 against -80.3 dB). At ss_hot_low no code turns the
+gain negative and the released core stayed near where it was left. The latch flag never set while the servo was
+closed. The gain at the corner's code agrees with ota_ac's within 0.25 dB (83.68 against 83.75 dB at ss_hot_low,
+for example), the sweep's being a chord over +-0.1 V.
+
+At ff_cold_high the edge is three codes above the chosen code, against the six codes of back-off at 27 C and 1.8 V,
+and code 17 already reads 147 dB. That is the crossing's thinnest margin, and it is still met. At ss_hot_low codes 5
+and below would miss 80 dB (79.5 dB at code 0). They are not used, but they show how little room that corner
+leaves below its code.
+
 Noise
 -----
 
-The noise row is not met: 157 uV at tt and 165 uV at ss_cold, both at 85 C (noise bench, schematic). The
-sampled term is 87 to 99 uV, inside its budget, because the summing node carries only 43 fF beside the
-capacitors. The amplifier's share is 127 uV at tt against its 65 uV budget. Its .noise contributions at tt,
-85 C, as shares of the integrated output noise power, are the input pair 27%, the folding sources 20%, the fixed
-sinks 15%, the N cascodes 11%, the control sinks 10%, the P cascodes 7% and the next stage's switches and the
-sampler about 5%. Flicker noise is about 3% of the total. The folding sources' gm (2.2 mS) is above the input
-pair's (1.48 mS), so they and the sinks add more than the pair itself. Halving their gm costs headroom that the
-gain over the swing now depends on, so the fix is a change of the amplifier's sizing plan rather than a tweak.
+The noise bench integrates the amplify phase's .noise across the next stage's hold capacitors, where the
+residue is sampled, and prints the figure at the amplifier's outputs beside it. At the outputs 30% of the noise
+power lies above 300 MHz, which the next stage's switch and 0.6 pF filter off (first cut, ss_cold, 85 C: 138 uV
+at the outputs, 88 uV across the hold capacitors, both referred to the input). The next stage's own kT/C is in
+the figure, so it errs high.
+
+The first cut's amplifier was 127 uV at tt with the input pair at a quarter of the noise power. The closed
+loop's integrated noise goes as (1 + X)/(beta C_L), X being the load devices' share, so the second pass
+raised the pair's gm/Id (X from 2.7 to 1.8) and bought load capacitance with current: a 0.7 pF differential MIM
+at the outputs, and the tail from 300 to 540 uA so that the loop crossing stays near 20 MHz at ss_cold, 85 C.
+The pair's wider gates raise the summing node's Cp from 43 to about 70 fF, which the sampled term pays for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17 16
+
+   * - Corner, 85 C
+     - sampled
+     - amplifier
+     - at the outputs
+     - total
+     - allowance for the amplifier
+   * - tt
+     - 94.6 uV
+     - 66.5 uV
+     - 66.1 uV
+     - 115.6 uV
+     - 89 uV
+   * - ss_cold
+     - 88.5 uV
+     - 58.3 uV
+     - 66.0 uV
+     - 106.0 uV
+     - 95 uV
+   * - ff_hot
+     - 101.6 uV
+     - 72.1 uV
+     - 69.3 uV
+     - 124.6 uV
+     - 81 uV
+
+These are from the noise bench on the extracted core (``signoff sim signoff/mdac.toml noise``, the other blocks
+as schematics). The shares of the output noise power are alike at the three corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - input pair
+     - folding sources
+     - sinks
+     - cascodes
+     - sampler
+     - next stage
+     - feedback, CMFB, shift
+   * - tt
+     - 34.3%
+     - 18.5%
+     - 18.8%
+     - 6.1%
+     - 6.7%
+     - 15.1%
+     - 0.5%
+   * - ss_cold
+     - 32.4%
+     - 17.4%
+     - 17.2%
+     - 3.2%
+     - 11.8%
+     - 17.7%
+     - 0.3%
+   * - ff_hot
+     - 34.7%
+     - 18.6%
+     - 19.2%
+     - 8.2%
+     - 4.4%
+     - 14.4%
+     - 0.5%
+
+On the schematic, before the N cascodes were lengthened, the totals were 116.4, 106.3 and 125.7 uV.
+
+Headroom hot at low supply
+--------------------------
+
+Hot at 1.71 V is where the P side runs out: the folding sources' drop and the cascodes' saturation voltage
+both rise with temperature. The first cut held the folding sources 0.25 V below vdd and left the P cascode
+13 mV of margin at 1.3 V out (ss, 85 C). The second pass takes 60 mV from the folding sources with a wider
+triode device in the vbpc replica and gives the P cascodes L = 1.5. The output common mode stays at vcm, so
+the followers' sinks keep their margin at 0.5 V out. Margins to saturation below are drain voltage less
+saturation voltage at +0.8 V of differential output (outp at 1.3 V, outn at 0.5 V), from the ota_ac operating
+point on the schematic, before the N cascodes were lengthened.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Point, 1.71 V
+     - P cascode
+     - folding source
+     - N cascode
+     - N sink
+     - follower sink
+   * - ss, 85 C
+     - 93 mV
+     - 31 mV
+     - 139 mV
+     - 85 mV
+     - 70 mV
+   * - ff, 85 C
+     - 95 mV
+     - 33 mV
+     - 148 mV
+     - 79 mV
+     - 112 mV
+   * - ss, 0 C
+     - 142 mV
+     - 26 mV
+     - 204 mV
+     - 83 mV
+     - 24 mV
+   * - tt, 0 C
+     - 143 mV
+     - 27 mV
+     - 208 mV
+     - 80 mV
+     - 43 mV
+
+The follower's sink is the tightest device cold: at ss, 0 C its drain sits at 80 mV for a saturation voltage of
+56 mV, in weak inversion. The worst gain over the swing is 73.7 dB at ss_cold, 85 C, 1.71 V (ota_ac,
+schematic), just short of the project's 74 dB row, against 68.4 dB in the first cut. Three changes were made
+for it and are recorded above: the folding sources' drop (69.3 dB), L = 1.5 P cascodes (71.5 dB), and L = 2,
+which reached 74.7 dB but latched at 0 C and 1.89 V. A fourth, the longer N cascodes, met it. On the extracted
+core the worst gain over the swing is 75.56 dB and the worst gain at zero output 83.75 dB, both at ss_cold, 85 C,
+1.71 V, and ugf_mhz runs from 109 to 161.6 (ota_ac, 27 points, extracted). The core's own sign-off
+(``signoff run signoff/core.toml``) passes DRC, LVS, extraction and its gain row, and its planted layout short
+is caught by LVS.
+
+Gain over the swing, first cut against second pass (ota_ac, tt, schematic, before the N cascodes were
+lengthened):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Point
+     - first cut, 0 V
+     - first cut, +-0.8 V
+     - second pass, 0 V
+     - second pass, +-0.8 V
+   * - 27 C, 1.8 V
+     - 94.3 dB
+     - 81.2 dB
+     - 91.2 dB
+     - 82.6 dB
+   * - 85 C, 1.71 V
+     - 84.9 dB
+     - 69.2 dB
+     - 83.8 dB
+     - 74.9 dB
+
+At +-0.4 V the first cut gave 90.6 and 82.3 dB and the second pass 89.4 and 82.4 dB. The AC benches hold the
+string's gate at the shift's reference, where the shift settles, so these compare the cores and not the two
+ways of driving the gate. What the shift changes is that the string's overdrive no longer moves with the
+outputs' common-mode error, which was up to 19 mV in the first cut.
+
+Gate shift
+----------
+
+The string's one gate follows the outputs' common mode through two 100 fF capacitors that are charged to
+vcm - tr in phi1 and hung between each output and tg in phi2. tr comes from the replica follower and the
+saturated string device, so the string keeps about 0.49 V of overdrive whatever the outputs' common mode. The
+AC benches hold tg at tr through 1 GH, and the transient decks preset tg to tr with .ic. The shift's settled
+level sits 7 to 15 mV below tr (gate_shift row, gainerr, schematic), which is less than one trim code.
 
 Trim window and the drift of R/Ro
 ---------------------------------
 
-The string's resistance in unit devices is 24 + 2 (31 - code), so each code step is 2 units, about 3.7% of R at
-the tt edge. Ro cannot be read directly, but the latch edge can: the gain turns negative at the first code whose
-R falls below Ro, so the edge's R tracks Ro, and its shift from one condition to another is the drift of R/Ro.
+The string's resistance in unit devices is 28 + 2 (31 - code), so a code step is 2 units, 5% of R at the tt
+edge. Ro cannot be read directly, but the latch edge can: the gain turns negative at the first code whose R
+falls below Ro, so the edge's R tracks Ro, and its shift from one condition to another is the drift of R/Ro.
 The edges below come from the trim rule's own search run at each supply and temperature (tt, schematic, the
-rule's deck with its temperature and supply changed, ``build/scratch/drift``).
+rule's deck with its temperature and supply changed).
 
 .. list-table::
    :header-rows: 1
@@ -178,26 +789,28 @@ rule's deck with its temperature and supply changed, ``build/scratch/drift``).
      - 1.8 V
      - 1.89 V
    * - 0 C
-     - edge 16, R/Ro 0%
-     - edge 14, -7%
-     - edge 12, -13%
+     - edge 26, R/Ro +5%
+     - edge 24, -5%
+     - edge 22, -13%
    * - 27 C
-     - edge 18, +8%
-     - edge 16 (reference)
-     - edge 13, -10%
+     - edge 28, +18%
+     - edge 25 (reference)
+     - edge 23, -9%
    * - 85 C
-     - edge 23, +35%
-     - edge 20, +17%
-     - edge 18, +8%
+     - edge 30, +33%
+     - edge 28, +18%
+     - edge 25, 0%
 
 R/Ro rises with temperature and falls with supply, and the two add up at 85 C and 1.71 V against 0 C and
-1.89 V: a spread of 55% in R/Ro. The chosen tt code is 10 (R = 66 units, 6 codes of back-off from the edge at
-16), which keeps R above Ro at 0 C and 1.89 V, where the gain is 107.6 dB and still positive. At 85 C and 1.71 V
-the same code leaves R 65% above Ro and the gain at 84.9 dB, the lowest of the nine points (ota_ac, tt).
+1.89 V: a spread of 46%, against 55% in the first cut. The chosen tt code is 19 (R = 52 units, 6 codes of
+back-off from the edge at 25), which keeps R 13% above Ro at 0 C and 1.89 V, where the gain is 99.3 dB. At
+85 C and 1.71 V the same code leaves R 73% above Ro and the gain at 83.8 dB, the lowest of the nine points
+(ota_ac, tt, schematic).
 
-This answers the plan's first risk. The 80 dB row holds at all nine points of every corner (84.2 dB or more,
-ota_ac, schematic). The 90 dB target at every point does not look reachable with this bias and one code per
-process: at 85 C and 1.71 V it needs R within about 46% of Ro, which means a code of 14 or more, and that code
-latches at 0 C and 1.89 V. The plain cascode's gain now spans 82 to 91 dB over the nine points, so the window
-would close only if the bias made Ro follow the string's drift over temperature and supply, which it does not
-yet do. The mobility of the string and of the cascodes is the term that the replica gate bias does not cancel.
+The 90 dB stretch does not hold at every point with one code a process: at 85 C and 1.71 V it needs R within
+about 30% of Ro, and that code latches at 0 C and 1.89 V. Most of the spread is the supply's, through the P
+cascodes' drain voltage, which moves one for one with vdd because the output common mode is held at vcm. A
+steeper cascode (L = 2) makes it worse, as recorded above.
+
+The edges and codes above are the schematic's before the N cascodes were lengthened. With the longer N cascodes
+the rule, run on the extracted core, chose 17, 20 and 15 (tt, ss, ff), so the string is 56 units at tt.

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked
 concrete cases through it by reading and calculation, and each fault below comes with its failing case. A second
-reading of the plan later added R1 to R3. The table keeps the fix now in the design and the run or test that
-covers it. "Open" means the run that would show the fault gone has not been made yet.
+reading of the plan later added R1 to R3. DR11 to DR26 come from the review of the built stage and of the revised
+plan. The table keeps the fix now in the design and the run or test that covers it. "Open" means the run that would
+show the fault gone has not been made yet. Figures marked as the CI run's come from the clean-clone run of
+``.ci/run`` on the extracted core, with the blocks that are not drawn from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +24,9 @@ covers it. "Open" means the run that would show the fault gone has not been made
      - serious
      - Cp of at most 0.1 pF, 65 uV for the amplifier, and the noise bench measures C and Cp in the corner's own
        netlist.
-     - noise bench (prints both terms); ``tests/test_noise_sum.py`` (1.05 pF, 0.3 pF, 358.15 K). The bench measures C and Cp at the summing node of each corner's netlist (ff_hot: 1.049 pF and 43 fF, sampled term 99.1 uV). The row is open: the amplifier's share is 127 to 140 uV, listed in ``signoff/pending``.
+     - noise bench (prints both terms); ``tests/test_noise_sum.py`` (1.05 pF, 0.3 pF, 358.15 K). The bench
+       measures C and Cp at the summing node of each corner's netlist (ff_hot: 1.05 pF and 43 fF). Met on the
+       extracted core (CI run): 115.6 uV at tt, 106.0 at ss_cold and 124.6 at ff_hot (DR13, DR25).
    * - DR2
      - At 55 degrees of margin a two-pole step needs about 126 ns. The triode array's gates load the outputs, the
        slow corner adds 27% to the time constant, and the next stage still holds the opposite residue, so the
@@ -30,14 +34,22 @@ covers it. "Open" means the run that would show the fault gone has not been made
      - serious
      - 65 degrees as the design target, about 1.5 pF of load a side counted with the trim array, 120 MHz of
        GBW at tt, and a settling bench that runs a -0.8 V residue before the measured +0.8 V one.
-     - settling bench; ota_ac prints ugf_mhz with the trim array in place. Met at every corner and both temperatures, worst 56.7 ns at ss_cold, 85 C; ugf_mhz 181.6 at tt.
+     - settling bench; ota_ac prints ugf_mhz with the trim array in place. Met on the extracted core (CI run):
+       worst 57.5 ns at tt, 85 C. ugf_mhz is 109 to 161.6 over the 27 points on the extracted core (signoff
+       sim of ota_ac).
    * - DR3
      - Gain-error inputs of +-75 mV sit 25 mV from the +-0.1 V thresholds, inside the comparators' offset spread,
        so a sample decides D = 1 and the slope reads -1.33.
      - serious
      - gainerr is a block deck (sampler, core, clkgen, bias) with the selects held at D = 0 and inputs of +-40 mV.
        Gain target 90 dB at every condition, 94 dB at tt.
-     - gainerr, 20 samples at each corner. Bench in place; met at tt and ff_hot, missed at ss_cold (-0.112%), listed.
+     - gainerr, 20 samples at each corner. Open, listed: on the extracted core (CI run) -0.097% at tt and
+       -0.091% at ff_hot meet it, -0.186% at ss_cold misses (mean -0.088%, sigma 0.033%). At ss_cold, 0 C a
+       +-0.16 V residue is still rising when it is read (54 uV in its last 10 ns, none at tt), so the
+       small-signal slope is 0.05% lower than the full-range one, while the open-loop gain there is 89 dB.
+       A slow settling tail of small steps, which the 0.8 V settling row does not see, is the cause. It moves
+       with the summing node's common mode and is not in the positive feedback; its source is not found yet
+       (design notes).
    * - DR4
      - The ladder's current through the 20 ohm reference sources moves Vref by 3.75 mV at 125 uA, 9.6 LSB at
        D = 3, if the residue is rebuilt with the nominal reference.
@@ -57,7 +69,9 @@ covers it. "Open" means the run that would show the fault gone has not been made
        capacitance and the PSRR ratio is off by 70 dB or more.
      - serious
      - The supply-to-residue gain in phi2 is referred to the input by the stage gain of 4.
-     - psrr prints the supply-to-residue gain and the gain it is referred by. psrr prints stage_gain and supply_gain_db (-79.3 dB at tt, sample 1); row met, worst 81.7 dB.
+     - psrr prints the supply-to-residue gain and the gain it is referred by (stage_gain and supply_gain_db).
+       The first cut's 81.7 dB came with the common-mode loop held open. With the loop live, worst 81.8 dB
+       over 60 samples on the extracted core (DR16, CI run).
    * - DR7
      - With latch at 99 ns and selects by 101 ns, the old code could drive the DAC for up to 1 ns after phi2, and
        a -3 to +3 change could tie vrefp to vrefn through a unit.
@@ -71,7 +85,12 @@ covers it. "Open" means the run that would show the fault gone has not been made
      - serious
      - The CMFB converges within 10 cycles, the stage bench waits 12, and block benches preset the CMFB charge
        with .ic.
-     - the stage bench prints the common-mode error at its first measured cycle. The stage bench prints cm_error_mv at its first measured cycle: 9.9 mV at tt, 18.1 at ss_cold, 1.7 at ff_hot. The block decks spend six warm-up cycles instead of presetting the CMFB with .ic, so the .ic comparison has not been made.
+     - the stage bench prints cm_error_mv at its first measured cycle (first cut: 9.9 mV at tt, 18.1 at
+       ss_cold, 1.7 at ff_hot). The block decks now preset the CMFB and the gate shift with .ic. At the first
+       measured conversion of the gain-error block deck the common-mode error was +9.65 mV with the presets
+       and -71.3 mV without (tt, schematic). With the presets, zero, one or two warm-up cycles moved no residue
+       by more than 15 uV (tt, extracted core). The stage bench, which starts from its supply ramp, reads -6.7,
+       -5.8 and -8.8 mV at tt, ss_cold and ff_hot after 13 cycles (CI run, see DR15).
    * - DR9
      - The model had no weight for each unit, so a unit drawn 10% large moved none of its figures.
      - serious
@@ -81,7 +100,9 @@ covers it. "Open" means the run that would show the fault gone has not been made
      - Sixty whole-stage runs for the gain-error row were estimated at 120 CPU-minutes.
      - moderate
      - The block deck of DR3, with both points in one run.
-     - CI wall time and per-bench times in report.json. The bench measures C and Cp at the summing node of each corner's netlist (ff_hot: 1.049 pF and 43 fF, sampled term 99.1 uV). The row is open: the amplifier's share is 127 to 140 uV, listed in ``signoff/pending``.0
+     - gainerr, the block deck of DR3 (sampler, core, clkgen, bias) with both points in one run. Its CPU time is
+       tabled with the other benches' in the design notes, section on CI time: 66 runs, 35.1 minutes of the CI
+       run's 80.1 CPU-minutes.
    * - R1
      - A 5.8 Mohm triode with 0.45 pF of gate is an RC line of 2.6 us. Ninety nanoseconds after a step it still
        draws about three times its final current, so the residue is 1.5 mV from final, and a quasi-static model
@@ -89,20 +110,22 @@ covers it. "Open" means the run that would show the fault gone has not been made
        sit near 1 MHz.
      - serious
      - The followers that form the feedback pair have their own sinks, so no DC flows through the string. Each
-       follower feeds a quarter of its current to the folding node, which lets R be four times smaller for the
-       same Ro, and the string's R times its channel capacitance is about 0.28 us (1.3 Mohm and 220 fF, an
-       estimate). The string is built of unit devices in series, 70 of them at the tt code.
-     - settling bench with the -0.8 V residue first. Met at tt, 27 C (35.1 ns); the corners run in CI.
+       follower is split into eight units, one feeding the opposite folding node and seven dumping into vdd, so
+       the fed-back current is an eighth of the string's current and R can be eight times smaller for the same
+       Ro. The string is built of 0.42/0.45 um low-Vt unit devices in series, 14 fixed and 31 switched a half,
+       56 of them at the tt code of 17.
+     - settling bench with the -0.8 V residue first. Met on the extracted core (CI run): 45.3 and 57.5 ns at
+       tt, 47.9 and 56.7 ns at ss_cold, 50.3 and 56.9 ns at ff_hot (0 and 85 C).
    * - R2
      - With 0.2 V of overdrive the triodes gated from the outputs cut off within the +-0.4 V swing a side, R falls
        by a third and the gain turns negative, while every planned bench looks only near zero output.
      - serious
-     - The string sits between the followers' sources, whose mid-point stays put, and its gate is a bias held 0.46 V
-       above threshold by a replica of the followers from vcm. The gates do not follow the outputs' common mode
-       yet, as the specification describes, because a direct gate from the outputs would need about 0.8 V of
-       overdrive. A project row holds the worst signed gain over -0.8 to +0.8 V of output.
-     - ota_ac, row gain_swing (74 dB). Still open and listed: 57 dB at tt, limited by the cascodes' headroom
-       rather than by the string.
+     - The string sits between the followers' sources, whose mid-point stays put. Its one gate follows the
+       outputs' common mode through a switched-capacitor level shift (``ip/gateshift.spice``) whose reference
+       is the replica of the followers from vcm, with about 0.49 V of overdrive. A project row holds the worst
+       signed gain over -0.8 to +0.8 V of output.
+     - ota_ac, row gain_swing (74 dB), at all 27 points. Met on the extracted core: worst 75.56 dB at ss_cold,
+       85 C, 1.71 V (signoff sim of ota_ac).
    * - R3
      - A parallel binary array has its highest resistance in the LSB device, which alone would need about
        9.6 pF of gate, 18 pF for the array, against a 1.5 pF load budget.
@@ -110,3 +133,174 @@ covers it. "Open" means the run that would show the fault gone has not been made
      - A series string of binary-weighted segments (16, 8, 4, 2 and 1 units a half), each with a bypass switch,
        so a set bit shorts its segment and lowers R. Its gates sit on the followers' sources, not on the outputs.
      - the structure of ``ip/trim.spice``; the string's load is inside the ota_ac and stability runs.
+   * - DR11
+     - At ss, 1.71 V, 85 C the P cascode on the 1.3 V output kept 13 mV of saturation margin and its gds rose
+       23 times. The gain at +-0.8 V of output fell to 68.4 dB and the residue's gain at full scale was 0.139%
+       short with no mismatch. Hot, not cold, is the headroom corner.
+     - serious
+     - The output common mode stays at vcm and the room comes from the P stack. The folding sources' drop is
+       60 mV smaller (a wider triode device in the vbpc replica), the P cascodes are 9 fingers of 27/1.5 a side,
+       and the CMFB offset of DR15 is gone. The N cascodes went from three 16/1 fingers to six of 16/2 a side,
+       because 1 um left gain_swing short at 0.5 V out and 85 C.
+     - ota_ac, row gain_swing at the nine points of every corner, and the P cascode's margin in the design
+       notes (93 mV at ss, 85 C, schematic, before the N cascodes were lengthened). Met on the extracted core:
+       75.56 dB worst at ss_cold, 85 C, 1.71 V (signoff sim of ota_ac, 27 points).
+   * - DR12
+     - gainerr's +-40 mV inputs gave only +-0.16 V of residue, and no row ran it hot at 1.71 V, so DR11's
+       0.139% stayed unseen while the row passed.
+     - serious
+     - gainerr converts +-40 mV and +-0.2 V of input in one run (+-0.16 and +-0.8 V of residue) and reports
+       the worse of the two slopes. The project row gain_error_hot runs it at 85 C and 1.71 V at every corner,
+       without mismatch, to +-0.1%.
+     - row gain_error_hot; ``tests/test_gain_error.py``. Met on the extracted core (CI run): -0.065% at tt,
+       -0.071% at ss_cold and -0.059% at ff_hot. The mismatch row gain_error is missed at ss_cold (-0.186%) and
+       listed; see DR3.
+   * - DR13
+     - The amplifier gave 127 uV at tt and 140 uV at ss_cold (85 C, at the input) against about 84 uV left
+       beside the sampled term. The input pair made a quarter of the output noise power, and the folding
+       sources, sinks and cascodes 70%.
+     - serious
+     - An input pair of three 13/0.5 low-Vt fingers a side near weak inversion, the tail from 300 to 540 uA,
+       and a 0.7 pF MIM between the outputs. The load devices' share X fell from 2.7 to 1.8. The noise bench
+       prints each group's share.
+     - noise row at every corner, with the group shares in the design notes. Met on the extracted core (CI
+       run): 115.6 uV at tt, 106.0 at ss_cold and 124.6 at ff_hot, the input pair 32 to 35% of the output
+       noise power.
+   * - DR14
+     - The string's gates sat on a replica bias at 0.49 V of overdrive rather than on the outputs, as the
+       specification has it. R rose 6.7% at +0.8 V of output, and the gain at tt, 85 C spanned 84.9 to
+       90.9 dB over supply.
+     - serious
+     - The string's one gate follows the outputs' common mode through the switched-capacitor level shift of
+       ``ip/gateshift.spice``: two 100 fF capacitors charged to vcm - tr in phi1 and hung between each output
+       and the gate in phi2. The replica follower and a saturated string device set tr.
+     - the comparison of gain over the swing, first cut against second pass, in the design notes (ota_ac, tt,
+       schematic): 82.6 against 81.2 dB at +-0.8 V, 27 C, and 74.9 against 69.2 dB at 85 C, 1.71 V. The AC
+       benches hold the gate at tr, so this compares the cores, and the built shift is judged by DR24's row.
+   * - DR15
+     - The control sinks were L = 1 against the L = 2 diode at vbn, so cmc sat 5 to 13 mV off vbn and the
+       outputs settled up to 19 mV above vcm at ss, 85 C, more than DR11's margin.
+     - serious
+     - Fixed and control sinks are the same 4/2 units, and the CMFB's refresh reference vcr comes from a
+       replica of one half at a third, finger for finger, ending in a cascoded diode on control sinks.
+     - the stage bench's cm_error_mv at every corner, under 5 mV. At the ota_ac operating point the outputs sit
+       within 1 mV of vcm at every corner (schematic, design notes). Open: the stage bench reads -6.7 mV at tt,
+       -5.8 at ss_cold and -8.8 at ff_hot at its first conversion (extracted core, CI run), of which about
+       -4.8 mV comes with the 0.72 V residue of that conversion and the rest is warm-up. Later conversions read
+       -1 to -2 mV. The warm-up is slow because the gate shift pumps its reference tr at start-up (design
+       notes).
+   * - DR16
+     - The fixture held cmc on 1 F, so the CMFB did nothing at 1 MHz, and the phase pins came from an ideal
+       source rather than the rippled supply. The 81.7 dB was not the circuit's figure.
+     - serious
+     - cmc takes its DC through 1 Tohm from a transconductor on 1 F, so the CMFB's own capacitors close the
+       common-mode loop at 1 MHz. A 1 GH inductor, as in the stability bench, was tried first and read the
+       output noise 8% high. The fixture's high phases come from vdd through 50 ohm.
+     - psrr, 20 samples at each corner. Met on the extracted core (CI run): worst 81.8 dB at ff_hot, sample 2,
+       over 60 samples from 81.8 to 99.1 dB.
+   * - DR17
+     - settling and gainerr waited 6 cycles with no preset charge. At tt the output common mode was -180 mV off
+       at cycle 3 and still -5.8 mV at the first measured conversion.
+     - moderate
+     - settling, gainerr and dac_timing start in phi1, read vcr and tr from an operating point, preset cmc and
+       the string's gate to them with .ic, and warm up for two cycles.
+     - DR8's comparison in the design notes: +9.65 mV of common-mode error at the first measured conversion
+       with the presets, against -71.3 mV without (gain-error block deck, tt, schematic).
+   * - DR18
+     - The string's gates hung on a diode node of about 80 kohm with about 0.3 pF, near 24 ns (an estimate),
+       and the loop phase had a doublet near 15 to 18 MHz at ss, 85 C, which the phase margin would not show.
+     - moderate
+     - The gates are no longer on the diode node. The level shift drives them from the outputs through its
+       capacitors in phi2, and they hold their charge in phi1. The diode node tr only refreshes the shift's
+       capacitors in phi1.
+     - settling at 0 and 85 C of every corner. Met on the extracted core (CI run): 45.3 and 57.5 ns at tt,
+       47.9 and 56.7 at ss_cold, 50.3 and 56.9 at ff_hot (0 and 85 C). The residue is within 1 uV of its value
+       at 380 ns from 200 ns on (tt, 85 C), so no slow tail is left.
+   * - DR19
+     - The ramp's points sat 50 mV from each threshold, so residues reached +-0.2 V, and +-0.6 V only at the
+       ends. A run at other inputs reached +-0.36 and +-0.76 V of residue and 0.60 LSB at ff_hot with every
+       code right, and its error followed the DAC code, a DAC-path error rather than a gain or settling one.
+     - serious
+     - The ramp's points sit 15 mV either side of every threshold and at +-0.65 and +-0.78 V, so residues
+       reach +-0.34 V, +-0.65 V and the ends of the full scale. The code-following error was charge injection
+       of the top-plate transmission gates (0.85 mV of residue at ff_hot). Lone low-Vt PMOS top-plate
+       switches leave under 0.07 mV.
+     - rows function_tt and function; ``tests/test_stage_error.py`` (the new ramp gives zero error on an ideal
+       stage). Met on the extracted core (CI run): 0.133 LSB at tt, 0.178 at ss_cold and 0.101 at ff_hot, every
+       code right.
+   * - DR20
+     - The comparators' offset had no mismatch run (about 8 mV sigma was an estimate), and at ss_cold the first
+       decision after the operating point was lost for a reason not found.
+     - moderate
+     - comparator_offset finds the +0.5 V comparator's flip point by successive approximation over ten strobe
+       cycles, beside its five neighbours on the ladder. A project row holds it within +-40 mV over 20 samples
+       at each corner, against the 100 mV that the redundancy tolerates. The lost decision came from the
+       StrongARM tail floating in reset, and a reset device on the tail (xrt) fixes it. The decision row now
+       judges the first decision too.
+     - rows comparator_offset and comparator_decisions; ``tests/test_comparator_offset.py``. The first latch
+       gave 45.1 mV at ss_cold and missed the row. Four times the latch area gave 27 mV but moved the inner
+       thresholds by more than 5 mV at tt. The latch at L = 0.3, twice the area, meets it: worst 37.2 mV at
+       ss_cold, sample 5, over 60 samples (CI run, schematic comparators), with every 5 mV decision right.
+   * - DR21
+     - A clean-clone CI run took 70 minutes of wall time and about 460 CPU-minutes on a shared 8-core machine,
+       against 120 minutes on what may be 2 cores. The 60 gain-error runs were two thirds of it.
+     - serious
+     - The presets of DR17 let settling and gainerr warm up in two cycles instead of six, and settling's final
+       phi2 lasts 400 ns instead of 1 us. The long transient decks (settling, gainerr, stage) integrate with gear
+       under an explicit largest step (DR26) and save only the nodes they measure. The mismatch bench holds the
+       comparators and the ladder alone. No row lost samples or points.
+     - the CPU time of the whole run and of each bench, in the design notes, section on CI time. The
+       clean-clone run took 14 min 45 s and 80.1 CPU-minutes with the extracted core and the comparator
+       mismatch runs in it.
+   * - DR22
+     - The followers' sources sit at 0.11 V at 0.5 V out against about 0.06 V for their sinks, so a lower
+       output common mode would put the low follower's sink at its edge, worst cold. The CMFB refresh, the
+       phi1 reset and every bench servo are tied to vcm.
+     - serious
+     - The output common mode stays at vcm, so the CMFB, the reset and the servos keep their reference. The
+       P side's room came from the P stack (DR11), and the N side is tabled with it at 0 and 85 C in the
+       design notes.
+     - DR11's runs, and the follower sinks' margin at 0.5 V out in the design notes: 24 mV at ss, 0 C,
+       1.71 V, the tightest device cold (ota_ac operating point, schematic). Not rerun on the extracted core;
+       the extraction adds capacitance only, so the operating point is the schematic's.
+   * - DR23
+     - The string carries about 0.6 V at +-0.8 V of output. At 0.2 V of overdrive its top end leaves triode near
+       +-0.4 V, R falls by a third and the gain turns negative over the outer half of the range. Gating each
+       half from its own output makes R rise by 10 to 20% at +-0.8 V.
+     - serious
+     - One gate at the string's common mode, following the outputs' common mode through the level shift of
+       DR14, with about 0.49 V of overdrive.
+     - row gain_swing at every corner with the gated string, and DR14's comparison. Met on the extracted core:
+       75.56 dB worst at ss_cold, 85 C, 1.71 V (signoff sim of ota_ac, 27 points).
+   * - DR24
+     - An AC bench starts from an operating point where a node reached only through capacitors has no DC path,
+       so holding it at the replica's level measures the intended shift, not the built one. A transient deck
+       that warms up for two or three cycles reads R while an unset shift still moves.
+     - serious
+     - The string's gate is preset to tr with .ic wherever cmc is preset (settling, gainerr, dac_timing). The
+       AC benches hold it at tr through 1 GH. The project row gate_shift holds the built shift within
+       +-16 mV of tr where the gain-error deck's last conversion ends (one trim code is about 19 mV of
+       overdrive).
+     - row gate_shift. Met on the extracted core (CI run): -11.8 mV at tt, -5.9 at ss_cold and -14.4 at
+       ff_hot. The stage bench presets neither node and relies on its 13 cycles after the supply ramp.
+   * - DR25
+     - The first review allotted the amplifier 65 uV and the revised plan 84 uV, which closes only at 43 fF of
+       Cp. At Cp = 0.1 pF the sampled term is 101 uV at ff_hot, which leaves 81 uV, and more input-pair current
+       alone hardly moves the integrated noise because the bandwidth grows with it.
+     - serious
+     - One allowance a corner at Cp = 0.1 pF: 89 uV at tt, about 95 at ss_cold and 81 at ff_hot. It is bought
+       with the 0.7 pF differential load, the tail current raised to 540 uA and the higher input-pair gm/Id of
+       DR13.
+     - noise row at every corner. The amplifier's share on the extracted core (noise bench): 66.5 uV at tt,
+       58.3 at ss_cold and 72.1 at ff_hot, inside the allowances.
+   * - DR26
+     - The 60 gain-error runs alone took 177 CPU-minutes, and ``tran 0.1n`` pinned the largest step to 0.1 ns,
+       at least 56,500 steps for the stage deck. The model's ramp and linearity ran at every corner and again
+       under the DAC fault.
+     - serious
+     - An explicit largest step: 1 ns in settling and gainerr, 2 ns in the stage deck, 5 ns in
+       comparator_offset. In settling, 2 ns moved the overshoot by 2 mV and the settling time by 8 ns (tt,
+       0 C), so it keeps 1 ns. Each bench's CPU time is tabled, against a cap of 100 CPU-minutes for the run.
+       The model is not built yet, so its short linearity bench and its ramp at tt only are still to come.
+     - the CPU table in the design notes, section on CI time. Against a 0.1 ns step, gainerr moved no residue
+       by more than 17 uV and settling read 57.0 instead of 57.5 ns (tt, extracted core, design notes).

@@ -23,33 +23,51 @@ corner by five trim pins.
 Every block is a hand-written SPICE subcircuit under `ip/`, and `ip/mdac.spice` wires them. The decision logic
 is SystemVerilog (`rtl/`), run in ngspice through d_cosim and Verilator, with the kit's buffer cells between it
 and the DAC switches. `doc/design_notes.rst` explains the design choices and the failures met on the way, and
-`doc/design_review.rst` keeps the review of the plan.
+`doc/design_review.rst` keeps the reviews of the plan and of the built stage.
 
 ## Results
 
-All figures below come from `signoff run signoff/mdac.toml` on the schematics, at the corners tt (1.8 V,
-27 C), ss_cold (ss, 1.71 V, 0 C, res and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low), with the
-supply and temperature points that each row asks for. No layout is drawn yet, so nothing here is extracted.
-Rows that are not met are listed in `signoff/pending` with their reasons.
+The figures below come from the CI run (`make test`, which runs `signoff run signoff/mdac.toml`) at the corners
+tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, res and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low),
+with the supply and temperature points that each row asks for. The amplifier core is drawn, and every bench that
+holds it simulates its extracted netlist (capacitance only). The bias, sampler, comparators, ladder and clock
+generator are not drawn and run from their schematics. Rows that are not met are listed in `signoff/pending`
+with their reasons.
+
+| Row | Limit | Worst figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Open-loop gain after trim | at least 80 dB | 83.75 dB | ss_cold, 85 C, 1.71 V | extracted core | met |
+| Open-loop gain, stretch | at least 90 dB | 83.75 dB | ss_cold, 85 C, 1.71 V | extracted core | missed (stretch) |
+| Phase margin at beta = 1/5 | at least 55 deg | 63.8 deg | ff_hot, 0 C | extracted core | met |
+| Common-mode loop phase margin | at least 45 deg | 84.2 deg | ff_hot, 85 C | extracted core | met |
+| Settling of a 0.8 V residue to 0.4 mV | at most 90 ns | 57.5 ns | tt, 85 C | extracted core | met |
+| Residue gain error, mean +- 3 sigma, 20 samples | +-0.1% | -0.186% | ss_cold | extracted core | missed (tt -0.097%, ff_hot -0.091%) |
+| Input-referred noise (estimate from .noise and kT/C) | at most 130 uV | 124.6 uV | ff_hot, 85 C | extracted core | met |
+| Differential PSRR at 1 MHz, 20 samples | at least 45 dB | 81.8 dB | ff_hot, sample 2 | extracted core | met |
+| Total power | at most 4 mW | 1.91 mW | tt | extracted core | met |
+| Stage error over a 16-point ramp, tt | at most 0.5 LSB | 0.133 LSB | tt | extracted core | met |
+| Stage error over a 16-point ramp, every corner | at most 0.5 LSB | 0.178 LSB | ss_cold | extracted core | met |
+| Model agreement, SNDR, logic bench and reset, flow slack and violations | | | | | not built yet |
+
+The project's own rows in the same run:
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Open-loop gain after trim | at least 80 dB | 84.2 dB | ss_cold, 85 C, 1.71 V | met |
-| Open-loop gain, stretch | at least 90 dB | 84.2 dB | ss_cold, 85 C, 1.71 V | missed (stretch) |
-| Phase margin at beta = 1/5 | at least 55 deg | 69.3 deg | ss_cold, 0 C | met |
-| Common-mode loop phase margin | at least 45 deg | 84.2 deg | ff_hot, 85 C | met |
-| Settling of a 0.8 V residue to 0.4 mV | at most 90 ns | 56.7 ns | ss_cold, 85 C | met |
-| Residue gain error, mean +- 3 sigma, 20 samples | +-0.1% | -0.112% | ss_cold | missed |
-| Input-referred noise (estimate from .noise and kT/C) | at most 130 uV | 164.7 uV | ss_cold, 85 C | missed |
-| Differential PSRR at 1 MHz, 20 samples | at least 45 dB | 81.7 dB | ss_cold | met |
-| Total power | at most 4 mW | 1.02 mW | tt | met |
-| Stage error over a 16-point ramp, tt | at most 0.5 LSB | 0.30 LSB | tt | met |
-| Stage error over a 16-point ramp, every corner | at most 0.5 LSB | 0.59 LSB | ff_hot | missed |
-| Worst gain over -0.8 to +0.8 V of output (project row) | at least 74 dB | 68.4 dB | ss_cold, 85 C, 1.71 V | missed |
-| Model agreement, SNDR, logic bench and reset, flow slack and violations | | | | not built yet |
+| Gain over -0.8 to +0.8 V of output | at least 74 dB | 75.56 dB | ss_cold, 85 C, 1.71 V | met |
+| Gain error hot at low supply, no mismatch | +-0.1% | -0.071% | ss_cold, 85 C, 1.71 V | met |
+| Gate shift from its reference | +-16 mV | -14.4 mV | ff_hot | met |
+| Comparator offset, 20 samples | +-40 mV | 37.2 mV | ss_cold, sample 5 | met |
+| Comparator decisions at 5 mV | all right | all right | every corner | met |
+| Strobe after the sampling instant | at least 0.5 ns | 0.90 ns | ff_hot | met |
+| Phase non-overlap, phi1 to phi2 and phi2 to phi1 | at least 0.2 ns | 3.08 and 0.51 ns | ff_hot | met |
+| Ladder current | at most 20 uA | 13.0 uA | ff_hot | met |
+| DAC break-before-make | no overlap | none | every corner | met |
+| Trim table against the trim rule | no difference | none | every corner | met |
 
-The project's block rows (strobe at least 0.5 ns after the sampling instant, phase non-overlap, comparator
-decisions at 5 mV, ladder current, DAC break-before-make, trim table) are all met at the three corners.
+`signoff run signoff/core.toml` signs the drawn core off on its own: DRC (KLayout and Magic) and LVS are clean,
+the extracted core's open-loop gain after trim is at least 83.75 dB (ss_cold, 85 C, 1.71 V) over the 27 points,
+and both planted faults of the core are caught (shorted nets by LVS, uncrossed followers by the gain row). The
+whole CI run took 14 min 45 s and 80 CPU-minutes (user plus sys) on 8 cores.
 
 ## Building and testing
 
@@ -61,10 +79,12 @@ line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failin
 
 | Command | What it does |
 |---|---|
+| `python3 -m pip install -r requirements.txt` | installs the Python packages that the measurement code and the tests need (NumPy and pytest), as `.ci/run` does. Run it first on a fresh machine. |
 | `make` | builds the logic's d_cosim library and runs the whole stage at tt, printing each conversion's input, code, residue and reference |
-| `make test` | the test command: pytest on the measurement code and the logic, then `signoff run signoff/mdac.toml` |
+| `make test` | the test command: builds the logic and the core's GDS, runs pytest on the measurement code and the logic, then `signoff run` on `signoff/core.toml` (the drawn core) and on `signoff/mdac.toml` |
 | `make trim` | reruns the trim rule at the three process corners and rewrites `benches/trim_codes.spice` |
 | `make once` | runs kept in the design notes and not in CI (DAC select timing) |
+| `make crossings` | single runs at the crossings of process, supply, temperature and passives, kept in the design notes and not in CI |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
@@ -72,9 +92,10 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
 | Path | Contents |
 |---|---|
-| `ip/` | the blocks: core (`ota`, `trim`, `cmfb`), bias, sampler, comparator, ladder, clkgen, and the top `mdac.spice` |
+| `ip/` | the blocks: core (`ota`, `trim`, `cmfb`, `gateshift`), bias, sampler, comparator, ladder, clkgen, and the top `mdac.spice` |
 | `rtl/` | decision logic and its d_cosim wrapper |
 | `benches/` | ngspice decks, one per bench of `signoff/mdac.toml`, the block decks, and the generated trim table |
 | `mdac/` | measurement code (residue rebuild, settling time, noise sum) and the trim rule |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `signoff/` | the locked limits, the sign-off configuration and the pending list |
+| `layout/` | the core's drawing script (klayout.db) and its picture's renderer; `doc/core_layout.png` is the picture |
+| `signoff/` | the locked limits, the sign-off configurations of the stage and of the drawn core, and the pending list |

@@ -24,6 +24,8 @@ echo "tap5_v = $&v(r5)"
 echo "tap6_v = $&v(r6)"
 let current_ua = current * 1e6
 echo "current_ua = $&current_ua"
+let vref_v = v(vrefp) - v(vrefn)
+echo "vref_v = $&vref_v"
 
 * Each tap must show the noise of its Thevenin resistance (20 ohm sources
 * included), so a silent segment anywhere in the string lowers a ratio below 1

@@ -68,6 +68,8 @@ meas tran step_start_s when v(phi2)=0.9 rise=1 td=650n
 * the residue is within 1 uV of its value at 380 ns from 200 ns on (tt, 85 C, extracted core)
 let tfinal = step_start_s + 220n
 meas tran final_v find residue at=$&tfinal
+let common = (v(outp) + v(outn))/2
+meas tran final_common_v find common at=$&tfinal
 linearize
 let residue = v(outp) - v(outn)
 wrdata residue.txt residue

@@ -38,6 +38,13 @@ layout:
 layout-picture: layout
 	$(PYTHON_EXE) layout/render.py $(CORE_GDS) doc/core_layout.png 500
 
+# Datasheet plots, drawn from the tt runs that these leave under build/signoff:
+#   signoff sim signoff/mdac.toml ota_ac --corner tt -j 2   (and settling, noise, stage, each -j 1)
+# The script stops without drawing when a run is missing. It needs doc/requirements.txt.
+.PHONY: plots
+plots:
+	python3 doc/plots.py
+
 # Whole stage at tt: one line a conversion (index, input, code, residue, Vref at the pins)
 stage: logic
 	signoff sim signoff/mdac.toml stage --corner tt

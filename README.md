@@ -85,6 +85,7 @@ line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failin
 | `make trim` | reruns the trim rule at the three process corners and rewrites `benches/trim_codes.spice` |
 | `make once` | runs kept in the design notes and not in CI (DAC select timing) |
 | `make crossings` | single runs at the crossings of process, supply, temperature and passives, kept in the design notes and not in CI |
+| `make plots` | draws the datasheet's plots into `doc/` from the tt runs of `signoff sim signoff/mdac.toml BENCH --corner tt` for ota_ac, settling, noise and stage, which must be made first. It needs matplotlib (`python3 -m pip install -r doc/requirements.txt`), which CI does not install. |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
@@ -98,4 +99,5 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 | `mdac/` | measurement code (residue rebuild, settling time, noise sum) and the trim rule |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `layout/` | the core's drawing script (klayout.db) and its picture's renderer; `doc/core_layout.png` is the picture |
+| `doc/datasheet.rst` | the datasheet, with its plots beside it; `doc/plots.py` draws them (`make plots`) |
 | `signoff/` | the locked limits, the sign-off configurations of the stage and of the drawn core, and the pending list |

@@ -261,7 +261,7 @@ def load_settling(runs, points=SETTLING_POINTS):
 
 
 def load_transfer(runs, points=STAGE_POINTS):
-    (condition, folder), = run_folders(runs, "stage", points).items()
+    folder, = run_folders(runs, "stage", points).values()
     try:
         return conversions(read_text(folder / "run.log"))
     except RunError as error:
@@ -269,7 +269,7 @@ def load_transfer(runs, points=STAGE_POINTS):
 
 
 def load_noise(runs, points=NOISE_POINTS):
-    (condition, folder), = run_folders(runs, "noise", points).items()
+    folder, = run_folders(runs, "noise", points).values()
     try:
         post = read_text(folder / "post.log")
         return noise_shares(post), figures(post)["noise_uv"]

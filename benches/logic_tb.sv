@@ -116,17 +116,27 @@ module logic_tb;
         $display("FAIL at %.2f ns: %s", $realtime, message);
     endtask
 
-    task automatic expect_d(input string what, input int d);
+    // Selects of a given D. Every pattern must give code D + 3, never select a unit to both references, and
+    // select units that sum to D. Where the cleaned decisions are a thermometer code (any thermometer code and any
+    // single bubble in one), the selects must be D's thermometer too: dp[i] for i < D and dn[i] for i < -D.
+    task automatic check_d(input string what, input int d, input bit thermometer_selects);
         logic [2:0] want_dp;
         logic [2:0] want_dn;
+        int sum;
         for (int i = 0; i < 3; i++) begin
             want_dp[i] = (i < d);
             want_dn[i] = (i < -d);
         end
+        sum = int'(dp[0]) + int'(dp[1]) + int'(dp[2]) - int'(dn[0]) - int'(dn[1]) - int'(dn[2]);
         checks++;
-        if (code !== 3'(d + 3) || dp !== want_dp || dn !== want_dn)
-            fail($sformatf("%s: code %b dp %b dn %b, expected code %0d dp %b dn %b", what, code, dp, dn, d + 3,
-                           want_dp, want_dn));
+        if (code !== 3'(d + 3) || (^{dp, dn}) === 1'bx || (dp & dn) !== 3'b000 || sum != d
+            || (thermometer_selects && (dp !== want_dp || dn !== want_dn)))
+            fail($sformatf("%s: code %b dp %b dn %b, expected code %0d and selects %s%0d", what, code, dp, dn,
+                           d + 3, thermometer_selects ? "" : "summing to ", d));
+    endtask
+
+    task automatic expect_d(input string what, input int d);
+        check_d(what, d, 1'b1);
     endtask
 
     task automatic expect_residue(input string what, input real level, input int d);
@@ -144,8 +154,8 @@ module logic_tb;
             fail($sformatf("%s: comparators gave %b, expected %b", what, model_dec, thermometer(d + 3)));
     endtask
 
-    // Whatever a disturbed latch edge took, code must be a code, the selects must be its own, and the residue
-    // must follow the selects.
+    // Whatever a disturbed latch edge took, code must be a code, the selects must sum to its D with no unit on
+    // both references, and the residue must follow the selects.
     task automatic expect_consistent(input string what, input real level);
         int d;
         checks++;
@@ -155,7 +165,7 @@ module logic_tb;
         end
         d = int'(code) - 3;
         $display("%s: code %0d", what, code);
-        expect_d($sformatf("%s, selects against code %0d", what, code), d);
+        check_d($sformatf("%s, selects against code %0d", what, code), d, 1'b0);
         expect_residue($sformatf("%s, residue against code %0d", what, code), level, d);
     endtask
 
@@ -202,7 +212,7 @@ module logic_tb;
         use_given = 1'b1;
         given_dec = decisions;
         convert(level, 2.0);
-        expect_d(what, d);
+        check_d(what, d, is_thermometer(decisions) || next_to_thermometer(decisions));
         expect_residue(what, level, d);
         finish_period();
         use_given = 1'b0;

@@ -1,11 +1,19 @@
 // Decision logic of the first MDAC stage.
 //
 // The six comparator decisions are stable from a nanosecond before latch, so bubbles are removed and the selects
-// decoded ahead of the registers, and dp, dn and code are registered on the rising edge of latch. The selects then
-// leave flip-flops directly and reach the DAC drivers one clock-to-output delay after latch. Bubbles are removed
-// by a majority of three over each decision and its two neighbours, with a 1 assumed below the lowest threshold and
-// a 0 above the highest. D is the number of ones left minus 3, code is D + 3, dp[i] is set for i < D and dn[i] for
-// i < -D, and reset gives D = 0.
+// formed ahead of the registers, and dp and dn are registered on the rising edge of latch. The selects then leave
+// flip-flops directly and reach the DAC drivers one clock-to-output delay after latch. Bubbles are removed by a
+// majority of three over each decision and its two neighbours, with a 1 assumed below the lowest threshold and a 0
+// above the highest. D is the number of ones left minus 3, and code, D + 3, is decoded from the registered selects.
+//
+// DAC unit i pairs the cleaned decisions clean[3 + i] and clean[2 - i], which sit mirrored about the middle of the
+// thermometer. The unit takes +Vref when both are 1 and -Vref when both are 0, and stays at common mode when they
+// differ. Each unit thus adds clean[3 + i] + clean[2 - i] - 1 to D, and D is the count of ones less 3 whatever the
+// pattern. For a thermometer code, which a single bubble leaves after the majority, dp[i] is set for i < D and
+// dn[i] for i < -D. For a pattern with two or more bubbles the selects need not be a thermometer, but they always
+// sum to D, and no unit is ever selected to both references. Each select is a majority and one gate, so the path
+// from the decision pins stays inside the nanosecond ahead of latch at the slow Liberty corner, where a count of
+// ones ahead of the registers took four gate levels and did not.
 
 module mdac_logic (
     input  logic       latch,
@@ -16,20 +24,10 @@ module mdac_logic (
     output logic [2:0] code
 );
 
-    // The code is stored with its two low bits inverted, so that an all-zero register reads as code 3 (D = 0).
-    // Reset then clears every flop, and Verilator's zero start state in d_cosim already matches reset before any
-    // edge.
-    localparam logic [2:0] CODE_INVERT = 3'b011;
-
     logic [7:0] padded;
     logic [5:0] clean;
-    logic [3:0] lower;
-    logic [3:0] upper;
-    logic [6:0] ones;
     logic [2:0] next_dp;
     logic [2:0] next_dn;
-    logic [2:0] next_code;
-    logic [2:0] stored_code;
 
     function automatic logic majority(input logic a, input logic b, input logic c);
         return (a & b) | (b & c) | (a & c);
@@ -43,40 +41,28 @@ module mdac_logic (
             clean[k] = majority(padded[k], padded[k + 1], padded[k + 2]);
     end
 
-    // Count of ones as a thermometer
-    // lower[n] is set when clean[2:0] holds at least n ones, upper[n] likewise for clean[5:3], and ones[n] when
-    // all six hold at least n.
-    assign lower = {&clean[2:0], majority(clean[0], clean[1], clean[2]), |clean[2:0], 1'b1};
-    assign upper = {&clean[5:3], majority(clean[3], clean[4], clean[5]), |clean[5:3], 1'b1};
-
+    // Selects of the mirrored pairs
     always_comb begin
-        ones = '0;
-        for (int a = 0; a < 4; a++)
-            for (int b = 0; b < 4; b++)
-                ones[a + b] = ones[a + b] | (lower[a] & upper[b]);
+        for (int i = 0; i < 3; i++) begin
+            next_dp[i] = clean[3 + i] & clean[2 - i];
+            next_dn[i] = ~(clean[3 + i] | clean[2 - i]);
+        end
     end
 
-    // Selects and code
-    assign next_dp = ones[6:4];
-    assign next_dn = ~{ones[1], ones[2], ones[3]};
-
-    assign next_code[2] = ones[4];
-    assign next_code[1] = (ones[2] & ~ones[4]) | ones[6];
-    assign next_code[0] = (ones[1] & ~ones[2]) | (ones[3] & ~ones[4]) | (ones[5] & ~ones[6]);
-
-    // Output registers
+    // Select registers
+    // Reset selects no unit, so D = 0. Every flop clears, and Verilator's zero start state in d_cosim already
+    // matches reset before any edge.
     always_ff @(posedge latch or negedge rst_n) begin
         if (!rst_n) begin
             dp <= '0;
             dn <= '0;
-            stored_code <= '0;
         end else begin
             dp <= next_dp;
             dn <= next_dn;
-            stored_code <= next_code ^ CODE_INVERT;
         end
     end
 
-    assign code = stored_code ^ CODE_INVERT;
+    // Code from the registered selects, so it always names the D that the DAC applies
+    assign code = 3'(3 + 32'(dp[0]) + 32'(dp[1]) + 32'(dp[2]) - 32'(dn[0]) - 32'(dn[1]) - 32'(dn[2]));
 
 endmodule

@@ -36,8 +36,9 @@ def test_reset_leaves_no_unknown_bit(tmp_path):
     assert bits > 10000
 
 
-def test_bench_sees_swapped_negative_selects(tmp_path):
-    logic = changed_logic(tmp_path, "~{ones[1], ones[2], ones[3]}", "~{ones[3], ones[2], ones[1]}")
+def test_bench_sees_misplaced_negative_selects(tmp_path):
+    logic = changed_logic(tmp_path, "next_dn[i] = ~(clean[3 + i] | clean[2 - i]);",
+                          "next_dn[i] = ~(clean[5 - i] | clean[i]);")
     _, failures = logic_bench.bench_figures(logic_bench.simulate(tmp_path, "logic_tb", logic))
     assert failures > 0
 

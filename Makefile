@@ -8,7 +8,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/mdac_cosim.so
 STAGE_RUN := build/signoff/mdac.sim.stage/spec/stage/tt
 
-.PHONY: all logic stage trim test once crossings clean
+.PHONY: all logic stage trim flow test once crossings clean
 
 all: logic stage
 
@@ -53,6 +53,10 @@ stage: logic
 # Trim table for the three process corners
 trim:
 	python3 -m mdac.trim write
+
+# Logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	bash flow/run.sh build/flow
 
 # Runs kept in the design notes, outside CI
 once: logic

@@ -83,6 +83,7 @@ line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failin
 | `make` | builds the logic's d_cosim library and runs the whole stage at tt, printing each conversion's input, code, residue and reference |
 | `make test` | the test command: builds the logic and the core's GDS, runs pytest on the measurement code and the logic, then `signoff run` on `signoff/core.toml` (the drawn core) and on `signoff/mdac.toml` |
 | `make trim` | reruns the trim rule at the three process corners and rewrites `benches/trim_codes.spice` |
+| `make flow` | takes the decision logic through the stock OpenROAD flow on sky130hd into `build/flow` and prints its worst setup and hold slack over the slow and fast corners and its routing and antenna violations, as the sign-off bench `flow` does |
 | `make once` | runs kept in the design notes and not in CI (DAC select timing) |
 | `make crossings` | single runs at the crossings of process, supply, temperature and passives, kept in the design notes and not in CI |
 | `make plots` | draws the datasheet's plots into `doc/` from the tt runs of `signoff sim signoff/mdac.toml BENCH --corner tt` for ota_ac, settling, noise and stage, which must be made first. It needs matplotlib (`python3 -m pip install -r doc/requirements.txt`), which CI does not install. |
@@ -95,6 +96,7 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 |---|---|
 | `ip/` | the blocks: core (`ota`, `trim`, `cmfb`, `gateshift`), bias, sampler, comparator, ladder, clkgen, and the top `mdac.spice` |
 | `rtl/` | decision logic and its d_cosim wrapper |
+| `flow/` | the logic's flow: its stock-flow configuration, SDC, run script and final timing |
 | `benches/` | ngspice decks, one per bench of `signoff/mdac.toml`, the block decks, and the generated trim table |
 | `mdac/` | measurement code (residue rebuild, settling time, noise sum) and the trim rule |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |

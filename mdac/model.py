@@ -46,6 +46,13 @@ def bench_deck(name, header, netlist, replacements=()):
     """A bench's own deck with the corner's header and netlist, and each (old, new) replaced exactly once."""
     text = (ROOT / "benches" / f"{name}.spice").read_text()
     title, _, body = text.partition("\n")
+    # The top level names the logic's d_cosim library under $ROOT, which only signoff's own decks resolve, so it
+    # comes in whole with the path written out
+    top = "$ROOT/ip/mdac.spice"
+    if top in body:
+        body = re.sub(rf"^\.include\s+{re.escape(top)}\s*$",
+                      lambda match: (ROOT / "ip/mdac.spice").read_text().replace("$ROOT", str(ROOT)),
+                      body, count=1, flags=re.MULTILINE)
     body = body.replace("$ROOT", str(ROOT))
     body = re.sub(r"^\.include\s+(?![/$])(\S+)", lambda match: f".include {ROOT / 'benches' / match.group(1)}",
                   body, flags=re.MULTILINE)
@@ -54,7 +61,7 @@ def bench_deck(name, header, netlist, replacements=()):
             raise BenchOutputError(f"benches/{name}.spice holds '{old}' {body.count(old)} times, not once")
         body = body.replace(old, new)
     # The kit's logic cells come with the top level; decks without it take them here
-    cells = "" if "ip/mdac.spice" in body else f".include {KIT_CELLS}\n"
+    cells = "" if ".subckt mdac " in body else f".include {KIT_CELLS}\n"
     return f"{title}\n.include {header}\n.include {netlist}\n{cells}{body}"
 
 
@@ -198,7 +205,8 @@ def simulate(folder, name, deck, timeout=3600):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchOutputError(f"ngspice exited with {result.returncode} in {name}, see {log}")
-    if re.search(r"^\s*Error", text, re.MULTILINE) or "Simulation interrupted" in text:
+    if (re.search(r"^\s*Error", text, re.MULTILINE) or "Simulation interrupted" in text
+            or "Cannot open shared library" in text or "failed to load" in text):
         raise BenchOutputError(f"ngspice reported an error in {name}, see {log}")
     return text
 

@@ -194,3 +194,25 @@ def test_comparator_deck_turns_to_each_comparator():
     assert ".param threshold=-0.5 " in deck
     assert "meas tran decided find v(q0)" in deck
     assert "meas tran tap_high find v(r1)" in deck and "meas tran tap_low find v(r6)" in deck
+
+
+def test_stage_deck_names_the_logic_library_by_its_path():
+    deck = model.bench_deck("stage", "/h", "/c")
+    assert "$ROOT" not in deck
+    assert f'simulation="{model.ROOT}/build/cosim/mdac_cosim.so"' in deck
+    assert deck.count(".subckt mdac ") == 1
+    assert deck.count(".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice") == 1
+
+
+def test_a_library_that_does_not_load_fails(tmp_path):
+    deck = """d_cosim with no library
+a1 [a] [b] nolib
+.model nolib d_cosim(simulation="/no/such/library.so")
+va a 0 pulse(0 1 1n 1n 1n 5n 10n)
+.control
+tran 1n 20n
+.endc
+.end
+"""
+    with pytest.raises(BenchOutputError):
+        model.simulate(tmp_path, "nolib", deck)

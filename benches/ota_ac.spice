@@ -61,12 +61,12 @@ xcin3 inp vcm sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 cpp inp 0 100f
 cpn inn 0 100f
 
-* next stage: 0.6 pF behind a transmission gate that tracks in phi2
-xtgnp outp phi2 nxp 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtgpp outp phi2b nxp vddc sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* next stage: 0.6 pF behind a low-Vt transmission gate that tracks in phi2, like this stage's sampler
+xtgnp outp phi2 nxp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgpp outp phi2b nxp vddc sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xcnxp nxp vcm sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
-xtgnn outn phi2 nxn 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtgpn outn phi2b nxn vddc sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xtgnn outn phi2 nxn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgpn outn phi2b nxn vddc sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xcnxn nxn vcm sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
 .control

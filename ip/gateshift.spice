@@ -1,8 +1,10 @@
 * Switched-capacitor level shift that drives the trim string's gate from the outputs' common mode
 
 .subckt gateshift_switch a b on onb vdd vss
-xn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp a onb b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Low-Vt: near mid-rail at ss, 0 C and 1.71 V regular-Vt minimum switches are nearly off, and their
+* resistance left a tail of 0.1 to 0.2 mV on small residues at the read instant; pfet at its least L
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
 .subckt gateshift vdd vss outp outn vcm tr tg phi1 phi1b phi2 phi2b

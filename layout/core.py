@@ -25,7 +25,7 @@ TRIM_UNIT = dict(w=0.42, l=0.45, dummies=2)
 TRIM_SEGMENTS = [8, 2, 4, 16, 8, 4, 2, 1]                # from the follower source to the mid-point
 TRIM_SWITCH = dict(w=1, l=0.15, dummies=1)
 CMFB_NSWITCH = dict(w=0.42, l=0.15)
-CMFB_PSWITCH = dict(w=0.84, l=0.15)
+CMFB_PSWITCH = dict(w=0.84, l=0.35)
 
 # MIM capacitors below the rows, left to right: top plate, bottom plate, w and l in um.
 # Neighbours on one bottom net share a plate.
@@ -288,7 +288,7 @@ def build_rows():
                   (("vcm", "stp", "outp", "rtp", "vcm"), (on1, on2, on2, on1))]
         half = []
         for nodes, gates in chains:
-            half += [(gate, a, b, group["w"], group["l"], False) for gate, a, b in zip(gates, nodes, nodes[1:])]
+            half += [(gate, a, b, group["w"], group["l"], True) for gate, a, b in zip(gates, nodes, nodes[1:])]
         rows.append(Row(f"cmfb_{kind}", kind, half + mirrored(half, renames), True))
     return rows
 

@@ -250,6 +250,13 @@ Benches
      - The logic's d_cosim library was rebuilt under the running stage deck.
      - The library depends on the RTL only, not on the Makefile, so an edit of the Makefile does not rebuild
        it. It must not be rebuilt while a stage deck runs.
+   * - The model bench's transistor ramp read 2397 mV of disagreement: its residues were nowhere near the model's.
+     - The bench wrote the stage deck into its own run folder, where the deck's relative path to the logic's
+       d_cosim library did not resolve. ngspice said "failed to load" and ran on without the decision logic, so
+       its residues were not the stage's.
+     - The model bench writes the deck with the project's root spelled out, and a block run whose log holds
+       "Cannot open shared library" or "failed to load" is an error, not a figure (tests in
+       ``tests/test_model.py``).
    * - The noise bench put 78% of the output noise under 'other' once the core was extracted.
      - The extracted core is flat (X0, X1 and so on), so the schematic's instance paths matched nothing.
      - The noise post groups the extracted core's transistors by their nets (a gate on vbp with a drain on a
@@ -289,40 +296,165 @@ Benches
 Gain error at ss_cold
 ---------------------
 
-The gain-error row is missed at ss_cold: -0.186% as mean minus three sigma over 20 samples (mean -0.088%, sigma
-0.033%, CI run, extracted core), while tt (-0.097%) and ff_hot (-0.091%) meet it. Without mismatch at ss_cold,
-0 C, the slope over +-0.16 V of residue is -0.086% and the slope over +-0.8 V is -0.036%, so the small signal is
-the problem. The +-0.16 V residues fall 0.13 mV short of 4 vin and the +-0.8 V ones 0.29 mV, far from
+The gain-error row was missed at ss_cold: -0.186% as mean minus three sigma over 20 samples (mean -0.088%, sigma
+0.033%, CI run, extracted core), while tt (-0.097%) and ff_hot (-0.091%) met it. Without mismatch at ss_cold,
+0 C, the slope over +-0.16 V of residue was -0.086% and the slope over +-0.8 V -0.036%, so the small signal was
+the problem. The +-0.16 V residues fell 0.13 mV short of 4 vin and the +-0.8 V ones 0.29 mV, far from
 proportional.
 
-The open-loop gain does not explain it. ota_ac gives 89.4 dB at zero output and 82.6 dB at +-0.8 V there, and
+The open-loop gain did not explain it. ota_ac gives 89.4 dB at zero output and 82.6 dB at +-0.8 V there, and
 84 dB or more in each of the 20 mismatch samples, about 0.02% of gain error. Moving the string's gate by 6 or
-12 mV, as the gate shift does (-5.9 mV), changes that gain by less than 0.6 dB. Doubling the top-plate switches
-changed no residue by more than 10 uV.
+12 mV, as the gate shift does, changes that gain by less than 0.6 dB. Doubling the top-plate switches changed no
+residue by more than 10 uV. Reading the residue earlier showed a slow tail: at ss_cold, 0 C a +0.16 V residue
+read 0.159594 V 30 ns before the read instant, 0.159816 V 10 ns before and 0.15987 V at it, still rising, while at
+tt none moved by more than 5 uV over those 30 ns. The settling row, with its 0.8 V step, does not catch it. The
+tail stayed with the feedback units' drains moved to vdd, with the trim code at 16 or 24 instead of 20, with twice
+the follower current, and with the string's gate or cmc held on an ideal source; what moved with it was the
+summing node's common mode, kicked by 1.5 to 2 mV at the start of phi2 and recovering in about 20 ns.
 
-Reading the residue earlier shows the cause (gain-error deck without mismatch, extracted core). At ss_cold, 0 C
-a +0.16 V residue reads 0.159594 V 30 ns before the read instant, 0.159816 V 10 ns before and 0.15987 V at it,
-still rising. The full-range residues are settled, and at tt neither moves by more than 5 uV over those 30 ns.
-Small steps at the slow, cold corner keep a slow tail of a few hundred microvolts, which the settling row, with
-its 0.8 V step at tt, ss_cold and ff_hot, does not catch.
+Cause. Three groups of minimum regular-Vt transmission gates sit at mid-rail in phi2: the CMFB's refresh
+switches, the gate shift's switches (both between the outputs and capacitors of 50 and 100 fF) and the next
+stage's sampling gate in the benches' fixture. At ss, 0 C and 1.71 V both halves of such a gate have 0.8 to
+0.9 V of gate-source voltage, and with the source 0.9 V above its body a regular-Vt threshold comes close to that
+(an estimate from the models' thresholds, not a run), so they conduct weakly, and the charge that each output
+shares with those capacitors keeps flowing well into the read window. The stage's own sampler already used low-Vt gates
+(nfet L = 0.15, pfet L = 0.35); a next stage of this pipeline is the same circuit, so the fixture should have
+used them too. The gain-error deck without mismatch at ss_cold, 0 C on the extracted core, with the regular-Vt
+groups replaced one at a time by low-Vt ones (residues in V for vin = +-0.04 V, 30 ns and 10 ns before the read
+instant and at it):
 
-The tail is not in the positive feedback. On the schematic at ss_cold, 0 C the +0.16 V residue still rises by 0.22
-mV over the last 30 ns of phi2 with the feedback units' drains moved to vdd (no fed-back current), with the trim
-code at 16 or 24 instead of 20, and with twice the follower current. Holding the string's gate or cmc on an ideal
-source leaves it too, and so does taking the next stage's load away (extracted core: 0.16 mV over the last 30 ns
-without it, 0.28 mV with it, 0.18 mV with low-Vt switches in the next stage). What moves with it is the summing
-node's common mode: the start of phi2 kicks it by 1.5 to 2 mV, and it recovers with a time constant of about 20 ns
-(extracted core), while the summing node's differential error decays alike, from 0.83 mV 30 ns into phi2 to 33 uV
-at the read instant. The full-range residues show the same slow recovery, of opposite sign and about 0.25 mV,
-after a larger kick. The conversion from that common mode to the differential output is not found yet, so the row
-stays open.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
 
-Removing the tail alone would not meet the row. Three sigma of the 20 samples is 0.075% at tt and 0.099% at
-ss_cold (CI run), from the capacitors' mismatch, the gain's spread and at ss_cold the tail's (not separated), so
-the mean may stray by only 0.025% at tt and hardly at all at ss_cold, where the gain at +-0.8 V (82.6 dB) alone
-costs about 0.03%. Meeting it at ss_cold takes both a fix for the tail and a smaller sigma, which larger units buy
-as the square root of their capacitance (450 fF units for 0.82 of today's sigma) at the cost of load, settling
-time and current.
+   * - Low-Vt switches in
+     - 30 ns before
+     - 10 ns before
+     - at the read
+   * - none (as built)
+     - 0.159594
+     - 0.159816
+     - 0.159870
+   * - next stage
+     - 0.159712
+     - 0.159856
+     - 0.159894
+   * - next stage and CMFB
+     - 0.159782
+     - 0.159876
+     - 0.159904
+   * - next stage and gate shift
+     - 0.159896
+     - 0.159940
+     - 0.159950
+   * - CMFB and gate shift
+     - 0.159856
+     - 0.159941
+     - 0.159953
+   * - all three
+     - 0.159964
+     - 0.159963
+     - 0.159963
+
+Fix 1: the CMFB's and the gate shift's switches are low-Vt (nfet W = 0.42, L = 0.15; pfet W = 0.84, L = 0.35,
+the least L of the low-Vt pfet) in the schematic and in the drawn core, and the next stage's gate in the fixture
+and in the AC benches is the sampler's low-Vt gate. The core passed DRC, LVS and its gain row after the change
+(``signoff run -j 1 signoff/core.toml``). The tail is gone, and the small-signal slope at ss_cold, 0 C rose from
+-0.086% to -0.022%. Over 20 samples the row read -0.116% at ss_cold (``signoff sim signoff/mdac.toml gainerr
+--corner ss_cold``, extracted core): mean -0.036%, three sigma 0.080%. The gate shift's distance at ss_cold moved
+from -5.9 mV to -9.7 mV.
+
+Fix 2: what was left is the loop's finite gain at +-0.8 V of residue (82.6 dB at ss, 0 C, 5/A = 0.037%), which
+sets the mean, against three sigma of 0.075 to 0.09% from mismatch, which leaves no room for a mean of -0.035%.
+The flip-around unit of each side is one 5 nm grid step shorter (12 x 12.165 um against 12 x 12.17 um), so the
+ideal gain 1 + (C0 + C1 + C2)/C3 is about 0.03% above 4 and the spread is centred on 4. The DAC's steps scale
+with the same 1/C3, so they keep their ratio to the gain. With both fixes (``signoff sim signoff/mdac.toml
+gainerr``, all three corners, 20 samples each, schematic sampler and extracted core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Mean
+     - Three sigma
+     - Worst
+     - No mismatch, 85 C and 1.71 V
+   * - tt
+     - +0.010%
+     - 0.079%
+     - +0.089%
+     - -0.036%
+   * - ss_cold
+     - -0.001%
+     - 0.089%
+     - -0.090%
+     - -0.043%
+   * - ff_hot
+     - +0.013%
+     - 0.075%
+     - +0.088%
+     - -0.028%
+
+The row holds with about 0.01% to spare on either side, which is less than one sample's spread. Larger units would
+widen it as the square root of their capacitance (450 fF for 0.82 of the sigma) at the cost of load, settling time
+and current, and were not tried.
+
+Model
+-----
+
+``model/mdac_model.sv`` is the stage in real numbers: the sampled input with kT/C noise from seeded draws, six
+thresholds with their offsets, each unit's own weight against the flip-around unit, the open-loop gain as a table
+over the output, slewing and then a two-pole response over the amplify phase, the output common mode and
+clipping. ``mdac/model.py`` writes its parameter file from block runs at tt on the extracted core: the sampler's
+unit capacitances from an AC run of the sampler in phi2, the core's gain at nine outputs from ota_ac, the loop's
+crossing and margin from stability, the slew rate from the settling deck's step, the largest output from a
+swing deck, the thresholds from the ladder and the offsets from the comparator deck. At tt these gave a unit of
+299.4 fF, a top-plate parasitic of 0.028 of the feedback unit, 85.2 to 92.2 dB of gain over the swing, 1.75 V of
+swing, a crossing of 30.2 MHz with 65.5 degrees of margin, 61 V/us of slew, 58.8 uV of amplifier noise at the
+input and comparator offsets of 1.2 to 4.2 mV.
+
+The ``model`` bench then runs the stage's 16-point ramp on the transistors, feeds the model the transistors'
+own decisions with the seeded noise off, and prints the worst settled-residue difference; it also runs the
+model with ideal back-end stages over a long coherent sine with its noise on. Its run at tt before the low-Vt
+switches went in (``signoff sim signoff/mdac.toml model --corner tt -j 1``, extracted core) read
+``agree_mv`` = 0.121 mV against the 1 mV row and ``sndr_db`` = 70.3 dB against the 68 dB stretch row; the
+``linearity`` bench read ``dnl_lsb`` = -0.053 LSB against 0.5 LSB. A residue at 0.78 V of input, for instance,
+read 0.721191 V on the transistors and 0.721312 V in the model. The model rows are run at tt only, as the rows
+name: the model is judged against the transistors where the block runs that give its parameters were made.
+
+Logic
+-----
+
+The first logic registered the six decisions on latch and removed bubbles behind the registers, so the selects
+arrived 2.1 to 2.6 ns after latch at the slow Liberty corner, after the DAC drivers had acted on phi2d. Bubble
+removal and the selects now sit ahead of the registers, which the decisions allow: they are stable 1 ns before
+latch. A first version counted the ones of the cleaned thermometer and decoded the count into the selects. That
+path is four gate levels from the decision pins, and the flow put it at -0.511 ns of setup slack at the slow
+corner (ss, 100 C, 1.60 V, 5% derate). The logic now forms each unit's select from a mirrored pair of cleaned
+decisions, clean[3 + i] and clean[2 - i]: +Vref when both are 1, -Vref when both are 0, common mode when they
+differ. That is a majority of three and one gate from the pins, never selects both references, and sums to the
+count of ones less 3 for any pattern, so D is right even for patterns that are not thermometer codes. The code
+for the back end is decoded from the select registers, given 10 ns after latch against the 98.5 ns until phi2
+falls.
+
+The ``logic`` bench runs ``benches/logic_tb.sv`` around the RTL in Icarus: all 64 decision patterns, every
+thermometer code and every single bubble with thermometer selects required, selects never both set and summing
+to D for every other pattern, reset in the middle of a conversion, and a latch edge with the decisions still
+moving. A reset test (``benches/logic_reset_tb.sv``) counts unknown outputs. At its run
+(``signoff sim signoff/mdac.toml logic``) it made 267 checks with no failure, and 61110 output bits after reset
+with no unknown. The planted broken bubble removal fails 76 checks.
+
+Logic flow
+----------
+
+``flow/run.sh`` takes the logic through the kit's stock OpenROAD flow on sky130_fd_sc_hd with ``flow/config.mk``
+and ``flow/constraint.sdc``, and times the routed design at the slow corner (ss, 100 C, 1.60 V) and the fast
+corner (ff, -40 C, 1.95 V) with a 5% derate either way. The SDC counts from latch at the pin: decisions settle
+199 ns after the previous latch edge, 1 ns before the next, and the selects must be at the pins 2 ns after latch.
+At its run (``signoff sim signoff/mdac.toml flow``) the setup slack was +0.196 ns at the slow corner (worst path
+dec[2] to dn[1]), the hold slack +0.436 ns at the fast corner, and routing left no violation. The flow's own
+``make lvs`` fails as installed and is not used.
 
 CI time
 -------

@@ -27,7 +27,8 @@ The decision logic is SystemVerilog. In simulation it runs in ngspice through d_
 outputs drive the DAC switches and the code pins through kit buffer cells. The clock generator derives the
 non-overlapping phases, the comparator strobe and the logic's latch from the one clock pin. The bias block is fed
 by a 20 uA reference current and is not self-biased. Only the amplifier core (amplifier, trim string, CMFB and
-gate shift) is drawn. Every figure below says whether it comes from the extracted core or from schematics.
+gate shift) is drawn. Every figure below says whether it comes from the extracted core, from schematics or from
+the real-number model.
 
 Pins
 ----
@@ -185,8 +186,8 @@ worst figure at tt on the extracted core.
      - 4.9 ns
    * - phi2d rises, the DAC switches follow the selects
      - 5.8 ns
-   * - residue within 0.4 mV of its final value (57.5 ns after phi2, tt, 85 C)
-     - 62.5 ns
+   * - residue within 0.4 mV of its final value (56.3 ns after phi2, tt, 85 C)
+     - 61.2 ns
    * - clk rises
      - 100 ns
    * - phi2 falls, the next stage holds the residue
@@ -205,9 +206,11 @@ Rows
 
 The figures are those of the CI run of the extracted core, the clean-clone run of ``make test`` as the README
 gives it. "Extracted core" means that the bench simulated the core's extracted netlist (capacitance only) with
-every other block from its schematic. "Schematic" means that the bench holds no core. No figure comes from a
-model yet. The tt runs behind the plots below (``signoff sim``, extracted core) agree with these figures where
-they overlap: settling 57.53 ns at 85 C, noise 115.63 uV, stage error 0.1329 LSB and power 1.908 mW.
+every other block from its schematic. "Schematic" means that the bench holds no core. "Model" means the
+real-number model of ``model/mdac_model.sv``, whose parameters come from block runs at tt on the extracted
+core. The tt runs behind the plots below (``signoff sim``, extracted core) agree with these figures where
+they overlap: settling 45.75 and 56.35 ns at 0 and 85 C, noise 116.31 uV, stage error 0.1854 LSB and a lowest
+gain over the swing of 76.59 dB at tt.
 
 The specification's rows:
 
@@ -235,28 +238,28 @@ The specification's rows:
      - missed, a stretch row
    * - Phase margin at beta = 1/5 (phase_margin)
      - at least 55 deg
-     - 63.8 deg
+     - 63.3 deg
      - ff_hot, 0 C
      - extracted core
      - met
    * - Common-mode loop phase margin (cm_phase_margin)
      - at least 45 deg
-     - 84.2 deg
+     - 84.1 deg
      - ff_hot, 85 C
      - extracted core
      - met
    * - Settling of a 0.8 V residue step to 0.4 mV (settling)
      - at most 90 ns
-     - 57.5 ns
-     - tt, 85 C
+     - 56.5 ns
+     - ff_hot, 85 C
      - extracted core
      - met
    * - Residue gain error, mean +-3 sigma of 20 mismatch samples (gain_error)
      - +-0.1%
-     - -0.186%
+     - -0.090%
      - ss_cold
      - extracted core
-     - missed at ss_cold (tt -0.097%, ff_hot -0.091%)
+     - met (tt +0.089%, ff_hot +0.088%)
    * - Input-referred noise, an estimate from .noise and the sampled kT/C (noise)
      - at most 130 uV
      - 124.6 uV
@@ -265,7 +268,7 @@ The specification's rows:
      - met
    * - Differential PSRR at 1 MHz, 20 mismatch samples (psrr)
      - at least 45 dB
-     - 81.8 dB
+     - 85.1 dB
      - ff_hot, sample 2
      - extracted core
      - met
@@ -277,63 +280,67 @@ The specification's rows:
      - met
    * - Stage error over a 16-point ramp at tt (function_tt)
      - at most 0.5 LSB
-     - 0.133 LSB
+     - 0.185 LSB
      - tt
      - extracted core
      - met
    * - Stage error over a 16-point ramp at every corner (function)
      - at most 0.5 LSB
-     - 0.178 LSB
+     - 0.196 LSB
      - ss_cold
      - extracted core
      - met
    * - Settled residue, model against extracted transistors (model_agreement)
      - at most 1.0 mV
-     - none
+     - 0.123 mV
      - tt
-     - model
-     - not yet measured, the model is not built
+     - model against extracted core
+     - met
    * - SNDR of the model with an ideal back end (sndr)
      - at least 68 dB, stretch
-     - none
+     - 70.2 dB
      - tt
      - model
-     - not yet measured, the model is not built
+     - met, a stretch row
    * - Failures of the logic's self-checking bench (logic_bench)
      - 0
-     - none
+     - 0
      - no corners
-     - RTL and model
-     - not yet measured, the bench is not built
+     - RTL around an ideal stage model
+     - met
    * - Unknown outputs after reset in Icarus (logic_reset)
      - 0
-     - none
+     - 0
      - no corners
      - RTL in Icarus
-     - not yet measured as a row, as the reset test runs as a pytest only
+     - met
    * - Setup slack of the routed logic, 5% derate (setup_slack)
      - at least 0 ns
-     - none
-     - slow and fast Liberty corners
+     - +0.196 ns
+     - slow Liberty corner
      - routed logic
-     - not yet measured, the logic's flow is not built
+     - met
    * - Hold slack of the routed logic, 5% derate (hold_slack)
      - at least 0 ns
-     - none
-     - slow and fast Liberty corners
+     - +0.436 ns
+     - fast Liberty corner
      - routed logic
-     - not yet measured, the logic's flow is not built
+     - met
    * - Routing and DRC violations of the routed logic (route_violations)
      - 0
-     - none
+     - 0
      - no corners
      - routed logic
-     - not yet measured, the logic's flow is not built
+     - met
 
-The gain-error row is missed at ss_cold. Its mean is -0.088% and its sigma 0.033%. At ss_cold, 0 C a
-+-0.16 V residue is still rising by 54 uV in its last 10 ns, a slow tail whose source is not found yet. The
-design notes give the analysis. The stretch gain of 90 dB cannot hold with one code a process, because R/Ro
-drifts by 46% over supply and temperature at one code.
+The gain-error row holds at every corner: its mean and sigma are +0.010% and 0.026% at tt, -0.001% and
+0.030% at ss_cold, and +0.013% and 0.025% at ff_hot. At ss_cold it was first missed at -0.186%, because the
+regular-Vt transmission gates of the CMFB, the gate shift and the next stage conduct weakly at ss, 0 C and
+1.71 V, so the charge that the outputs share with their capacitors still flowed when the residue was read.
+Low-Vt switches there removed that tail, and a flip-around unit one grid step shorter centres the mismatch
+spread on a gain of 4 (design notes, section on the gain error at ss_cold). Its margin is about 0.01% at each
+corner. The stretch gain of 90 dB cannot hold with one code a process, because
+R/Ro drifts by 46% over supply and temperature at one code.
 
 The project's own rows:
 
@@ -349,19 +356,19 @@ The project's own rows:
      - Status
    * - Gain over -0.8 to +0.8 V of output (gain_swing)
      - at least 74 dB
-     - 75.56 dB
+     - 75.53 dB
      - ss_cold, 85 C, 1.71 V
      - extracted core
      - met
    * - Residue gain error hot at low supply, no mismatch (gain_error_hot)
      - +-0.1%
-     - -0.071%
+     - -0.043%
      - ss_cold, 85 C, 1.71 V
      - extracted core
      - met
    * - String gate against the shift's reference (gate_shift)
      - +-16 mV
-     - -14.4 mV
+     - -14.2 mV
      - ff_hot
      - extracted core
      - met
@@ -412,6 +419,12 @@ The project's own rows:
      - none
      - every corner
      - schematic
+     - met
+   * - DNL of the model with the sampler's unit weights (dnl)
+     - +-0.5 LSB
+     - 0.137 LSB
+     - tt
+     - model, unit weights from a sampler run
      - met
 
 The drawn core also has a sign-off of its own (``signoff run signoff/core.toml``). DRC (KLayout and Magic) and
@@ -481,7 +494,7 @@ from their schematics.
    :width: 600px
 
    Residue error against time after phi2 rises, for the +0.8 V residue that follows a -0.8 V one, with the
-   0.4 mV band. The dashed lines mark the settling times (45.3 ns at 0 C, 57.5 ns at 85 C). Run:
+   0.4 mV band. The dashed lines mark the settling times (45.8 ns at 0 C, 56.3 ns at 85 C). Run:
    ``signoff sim signoff/mdac.toml settling --corner tt``, extracted core.
 
 .. figure:: residue_transfer.png
@@ -489,13 +502,13 @@ from their schematics.
 
    Residue against input over the stage bench's 16-point ramp, each point coloured by its code, with the ideal
    transfer of each code and the six thresholds (dotted). Run: ``signoff sim signoff/mdac.toml stage --corner
-   tt``, extracted core, 0.133 LSB of stage error.
+   tt``, extracted core, 0.185 LSB of stage error.
 
 .. figure:: noise_shares.png
    :width: 600px
 
    Share of the noise power across the next stage's hold capacitors of each device group, at tt and 85 C.
-   Run: ``signoff sim signoff/mdac.toml noise --corner tt``, extracted core, 115.6 uV at the input in all.
+   Run: ``signoff sim signoff/mdac.toml noise --corner tt``, extracted core, 116.3 uV at the input in all.
 
 .. figure:: core_layout.png
    :width: 250px

@@ -151,8 +151,9 @@ from forty 12.5 um ones. The table below gives the sizes of the second pass and 
        the P side (69.3, 71.5 and 74.7 dB, the last latching at 0 C and 1.89 V, ota_ac, schematic).
      - The N cascodes, three 16/1 fingers a side, lost their output resistance at 0.5 V out and 85 C.
      - Six fingers of 16/2 a side, and the replica's N cascode at 16/2 as well (two fingers, a third). The
-       codes were retrimmed on the extracted core to 17, 20 and 15 (tt, ss, ff). gain_swing is now 75.56 dB
-       at its worst point, ss_cold, 85 C, 1.71 V (ota_ac, 27 points, extracted).
+       codes were retrimmed on the extracted core to 17, 20 and 15 (tt, ss, ff). gain_swing was then 75.56 dB
+       at its worst point, ss_cold, 85 C, 1.71 V (ota_ac, 27 points, extracted), and 75.53 dB in the
+       clean-clone CI run after the low-Vt switches went in.
 
 Comparator, ladder, sampler and clock
 -------------------------------------
@@ -286,8 +287,9 @@ Benches
        climbs from 0.35 V to 1.5 V over four cycles, the string's gate follows it in phi2, and the lower R
        strengthens the positive feedback. The common mode reaches the rail before the CMFB pulls it back.
      - Not fixed in the core yet: a stiffer tr (a wider diode or a follower) would end the excursion but moves the
-       string's overdrive and so every trim code. A supply ramp of 0.2 us and 13 warm-up cycles leave -6.7 mV at tt,
-       -5.8 mV at ss_cold and -8.8 mV at ff_hot (stage, extracted core), against the 5 mV aimed for. About -4.8 mV of
+       string's overdrive and so every trim code. A supply ramp of 0.2 us and 13 warm-up cycles left -6.7 mV at tt,
+       -5.8 mV at ss_cold and -8.8 mV at ff_hot (stage, extracted core), against the 5 mV aimed for, and -6.9,
+       -6.8 and -10.2 mV in the clean-clone CI run after the low-Vt switches went in. About -4.8 mV of
        that is how the common mode moves with a 0.72 V residue (the last conversion reads -4.8 mV at tt), and later
        conversions read -1 to -2 mV. The residues did not move by more than 10 uV between the 1 us and 0.2 us ramps.
        With the levels held and only 4 warm-up cycles, the first conversions carried up to -0.35 V of common-mode
@@ -420,8 +422,13 @@ model with ideal back-end stages over a long coherent sine with its noise on. It
 switches went in (``signoff sim signoff/mdac.toml model --corner tt -j 1``, extracted core) read
 ``agree_mv`` = 0.121 mV against the 1 mV row and ``sndr_db`` = 70.3 dB against the 68 dB stretch row; the
 ``linearity`` bench read ``dnl_lsb`` = -0.053 LSB against 0.5 LSB. A residue at 0.78 V of input, for instance,
-read 0.721191 V on the transistors and 0.721312 V in the model. The model rows are run at tt only, as the rows
-name: the model is judged against the transistors where the block runs that give its parameters were made.
+read 0.721191 V on the transistors and 0.721312 V in the model. In the clean-clone CI run, after the low-Vt
+switches and the shorter flip-around unit, ``agree_mv`` read 0.123 mV, ``sndr_db`` 70.2 dB and ``dnl_lsb``
+0.137 LSB. The shorter flip-around unit puts the stage's gain about 0.03% above 4, which an ideal back end
+sees as a step at each threshold: 0.03% of the 0.8 V residue is 0.24 mV, about 0.15 LSB referred to the
+residue (1.56 mV). That estimate, not a run, is the likely reason the DNL moved from -0.053 to 0.137 LSB. The planted DAC unit drawn 1.1 times its size read
+1.02 LSB in that run and failed the row. The model rows are run at tt only, as the rows name: the model is
+judged against the transistors where the block runs that give its parameters were made.
 
 Logic
 -----
@@ -460,15 +467,19 @@ CI time
 -------
 
 CI may run on 2 cores within 120 minutes, so the whole ``.ci/run`` must stay under 100 CPU-minutes. The clean-clone
-run of ``.ci/run`` with the extracted core took 14 min 45 s of wall time and 80.1 CPU-minutes (78.1 user and 2.1
-sys) on 8 cores. The table gives each bench's time, summed over its runs from the times of each run's files in that
-run (single-threaded runs, so close to their CPU time), beside one run of the bench at tt on the extracted core
-with the decks as they stood before they were shortened (``signoff sim ... --corner tt -j 1``, user time). A table
-of the same benches on the schematic, before the core was drawn, was not kept.
+run of ``.ci/run`` with the extracted core, the model, the logic and its flow took 13 min 37 s of wall time and
+76.2 CPU-minutes (74.0 user and 2.2 sys) on 8 cores. The table gives each bench's time in that run, summed over
+its runs from the times of each run's files (single-threaded runs, so close to their CPU time), beside one run of
+the bench at tt on the extracted core with the decks as they stood before they were shortened (``signoff sim ...
+--corner tt -j 1``, user time). The sums come to about 82 minutes, above the measured CPU time, because a run's
+file times probably also count time spent waiting for a core. A table of the same benches on the schematic, before the
+core was drawn, was not kept. Before the model, the logic benches and the flow went in, the run took 14 min 45 s
+and 80.1 CPU-minutes; gainerr and stage ran faster in this run (25 against 32 s and 314 against 395 s a run),
+for a reason not looked into.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 22 22 22
+   :widths: 30 10 20 20 20
 
    * - Bench
      - Runs in CI
@@ -477,49 +488,79 @@ of the same benches on the schematic, before the core was drawn, was not kept.
      - Earlier decks, seconds a run
    * - gainerr
      - 66
-     - 35.1
-     - 32
+     - 27.5
+     - 25
      - 50
    * - stage
      - 3
-     - 19.8
-     - 395
+     - 15.7
+     - 314
      - 408
+   * - model (block runs at tt and the 16-point ramp, summed)
+     - 16
+     - 6.9
+     - 26
+     - -
    * - settling
      - 6
-     - 6.0
-     - 60
+     - 4.9
+     - 49
      - 68
    * - ota_ac
      - 27
-     - 5.0
+     - 4.8
      - 11
      - 14
    * - comparator_offset
      - 60
-     - 3.5
-     - 3.5
+     - 3.2
+     - 3.2
      - 5.2
    * - comparator_tb
      - 3
-     - 3.0
-     - 61
+     - 2.9
+     - 59
      - 70
    * - psrr
      - 60
-     - 2.6
-     - 2.6
+     - 2.3
+     - 2.3
      - 5.8
-   * - core_ac (signoff/core.toml, without its fault run)
+   * - flow (one thread, wall time of the command)
+     - 1
+     - 1.9
+     - 113
+     - -
+   * - linearity (wall time of the command)
+     - 1
+     - 1.1
+     - 67
+     - -
+   * - noise, trim, clkgen_tb, stability, sampler_tb, ladder_tb, logic
+     - 22
+     - 2.4
+     - -
+     - -
+   * - core_ac (signoff/core.toml)
      - 27
-     - 1.4
-     - 3.1
-     -
-   * - noise, stability, clkgen_tb, sampler_tb, ladder_tb
-     - 18
-     - 2.2
-     -
-     -
+     - 1.7
+     - 3.7
+     - -
+   * - faults: large_dac_unit (linearity again)
+     - -
+     - 2.7
+     - -
+     - -
+   * - faults: uncrossed_feedback (core_ac again)
+     - 27
+     - 2.3
+     - 4.5
+     - -
+   * - faults: layout_short (LVS again)
+     - -
+     - 0.9
+     - -
+     - -
 
 The gain-error runs are the largest share. Each one reads a netlist of about 700 transistors with their mismatch
 parameters (about 13 s of its time) and integrates five cycles with the clock's edges. What shortened the decks:
@@ -751,25 +792,26 @@ The pair's wider gates raise the summing node's Cp from 43 to about 70 fF, which
      - allowance for the amplifier
    * - tt
      - 94.6 uV
-     - 66.5 uV
-     - 66.1 uV
-     - 115.6 uV
+     - 67.6 uV
+     - 65.3 uV
+     - 116.3 uV
      - 89 uV
    * - ss_cold
      - 88.5 uV
-     - 58.3 uV
-     - 66.0 uV
-     - 106.0 uV
+     - 63.7 uV
+     - 63.6 uV
+     - 109.1 uV
      - 95 uV
    * - ff_hot
      - 101.6 uV
-     - 72.1 uV
-     - 69.3 uV
+     - 72.2 uV
+     - 68.8 uV
      - 124.6 uV
      - 81 uV
 
-These are from the noise bench on the extracted core (``signoff sim signoff/mdac.toml noise``, the other blocks
-as schematics). The shares of the output noise power are alike at the three corners:
+These are from the noise bench on the extracted core in the clean-clone CI run, after the low-Vt switches of the
+section on the gain error at ss_cold went in (the other blocks as schematics). Before that change the totals
+were 115.6, 106.0 and 124.6 uV. The shares of the output noise power are alike at the three corners:
 
 .. list-table::
    :header-rows: 1
@@ -784,28 +826,28 @@ as schematics). The shares of the output noise power are alike at the three corn
      - next stage
      - feedback, CMFB, shift
    * - tt
-     - 34.3%
-     - 18.5%
-     - 18.8%
-     - 6.1%
+     - 34.2%
+     - 18.4%
+     - 18.9%
+     - 7.3%
      - 6.7%
-     - 15.1%
+     - 13.9%
      - 0.5%
    * - ss_cold
-     - 32.4%
-     - 17.4%
-     - 17.2%
-     - 3.2%
-     - 11.8%
+     - 32.6%
      - 17.7%
-     - 0.3%
+     - 18.0%
+     - 5.5%
+     - 12.1%
+     - 13.8%
+     - 0.4%
    * - ff_hot
-     - 34.7%
-     - 18.6%
-     - 19.2%
-     - 8.2%
-     - 4.4%
-     - 14.4%
+     - 34.8%
+     - 18.7%
+     - 19.3%
+     - 8.7%
+     - 4.5%
+     - 13.6%
      - 0.5%
 
 On the schematic, before the N cascodes were lengthened, the totals were 116.4, 106.3 and 125.7 uV.
@@ -861,8 +903,9 @@ The follower's sink is the tightest device cold: at ss, 0 C its drain sits at 80
 schematic), just short of the project's 74 dB row, against 68.4 dB in the first cut. Three changes were made
 for it and are recorded above: the folding sources' drop (69.3 dB), L = 1.5 P cascodes (71.5 dB), and L = 2,
 which reached 74.7 dB but latched at 0 C and 1.89 V. A fourth, the longer N cascodes, met it. On the extracted
-core the worst gain over the swing is 75.56 dB and the worst gain at zero output 83.75 dB, both at ss_cold, 85 C,
-1.71 V, and ugf_mhz runs from 109 to 161.6 (ota_ac, 27 points, extracted). The core's own sign-off
+core the worst gain over the swing was 75.56 dB and the worst gain at zero output 83.75 dB, both at ss_cold, 85 C,
+1.71 V, and ugf_mhz ran from 109 to 161.6 (ota_ac, 27 points, extracted). In the clean-clone CI run, after the
+low-Vt switches went in, they read 75.53 and 83.75 dB at the same point. The core's own sign-off
 (``signoff run signoff/core.toml``) passes DRC, LVS, extraction and its gain row, and its planted layout short
 is caught by LVS.
 

@@ -26,7 +26,7 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
        netlist.
      - noise bench (prints both terms); ``tests/test_noise_sum.py`` (1.05 pF, 0.3 pF, 358.15 K). The bench
        measures C and Cp at the summing node of each corner's netlist (ff_hot: 1.05 pF and 43 fF). Met on the
-       extracted core (CI run): 115.6 uV at tt, 106.0 at ss_cold and 124.6 at ff_hot (DR13, DR25).
+       extracted core (CI run): 116.3 uV at tt, 109.1 at ss_cold and 124.6 at ff_hot (DR13, DR25).
    * - DR2
      - At 55 degrees of margin a two-pole step needs about 126 ns. The triode array's gates load the outputs, the
        slow corner adds 27% to the time constant, and the next stage still holds the opposite residue, so the
@@ -35,7 +35,7 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
      - 65 degrees as the design target, about 1.5 pF of load a side counted with the trim array, 120 MHz of
        GBW at tt, and a settling bench that runs a -0.8 V residue before the measured +0.8 V one.
      - settling bench; ota_ac prints ugf_mhz with the trim array in place. Met on the extracted core (CI run):
-       worst 57.5 ns at tt, 85 C. ugf_mhz is 109 to 161.6 over the 27 points on the extracted core (signoff
+       worst 56.5 ns at ff_hot, 85 C. ugf_mhz is 109 to 161.6 over the 27 points on the extracted core (signoff
        sim of ota_ac).
    * - DR3
      - Gain-error inputs of +-75 mV sit 25 mV from the +-0.1 V thresholds, inside the comparators' offset spread,
@@ -43,13 +43,12 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
      - serious
      - gainerr is a block deck (sampler, core, clkgen, bias) with the selects held at D = 0 and inputs of +-40 mV.
        Gain target 90 dB at every condition, 94 dB at tt.
-     - gainerr, 20 samples at each corner. Open, listed: on the extracted core (CI run) -0.097% at tt and
-       -0.091% at ff_hot meet it, -0.186% at ss_cold misses (mean -0.088%, sigma 0.033%). At ss_cold, 0 C a
-       +-0.16 V residue is still rising when it is read (54 uV in its last 10 ns, none at tt), so the
-       small-signal slope is 0.05% lower than the full-range one, while the open-loop gain there is 89 dB.
-       A slow settling tail of small steps, which the 0.8 V settling row does not see, is the cause. It moves
-       with the summing node's common mode and is not in the positive feedback; its source is not found yet
-       (design notes).
+     - gainerr, 20 samples at each corner. Met on the extracted core (CI run): +0.089% at tt, -0.090% at
+       ss_cold and +0.088% at ff_hot, as mean and three sigma. It was first missed at ss_cold (-0.186%): a +-0.16 V
+       residue was still rising when read at ss, 0 C, because the regular-Vt transmission gates of the CMFB, the
+       gate shift and the next stage conduct weakly there. Low-Vt switches removed the tail, and a flip-around
+       unit one grid step shorter centres the spread on a gain of 4 (design notes, section on the gain error at
+       ss_cold). About 0.01% is left on either side.
    * - DR4
      - The ladder's current through the 20 ohm reference sources moves Vref by 3.75 mV at 125 uA, 9.6 LSB at
        D = 3, if the residue is rebuilt with the nominal reference.
@@ -70,7 +69,7 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
      - serious
      - The supply-to-residue gain in phi2 is referred to the input by the stage gain of 4.
      - psrr prints the supply-to-residue gain and the gain it is referred by (stage_gain and supply_gain_db).
-       The first cut's 81.7 dB came with the common-mode loop held open. With the loop live, worst 81.8 dB
+       The first cut's 81.7 dB came with the common-mode loop held open. With the loop live, worst 85.1 dB
        over 60 samples on the extracted core (DR16, CI run).
    * - DR7
      - With latch at 99 ns and selects by 101 ns, the old code could drive the DAC for up to 1 ns after phi2, and
@@ -89,20 +88,22 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
        ss_cold, 1.7 at ff_hot). The block decks now preset the CMFB and the gate shift with .ic. At the first
        measured conversion of the gain-error block deck the common-mode error was +9.65 mV with the presets
        and -71.3 mV without (tt, schematic). With the presets, zero, one or two warm-up cycles moved no residue
-       by more than 15 uV (tt, extracted core). The stage bench, which starts from its supply ramp, reads -6.7,
-       -5.8 and -8.8 mV at tt, ss_cold and ff_hot after 13 cycles (CI run, see DR15).
+       by more than 15 uV (tt, extracted core). The stage bench, which starts from its supply ramp, reads -6.9,
+       -6.8 and -10.2 mV at tt, ss_cold and ff_hot after 13 cycles (CI run, see DR15).
    * - DR9
      - The model had no weight for each unit, so a unit drawn 10% large moved none of its figures.
      - serious
      - The model takes each unit's Ci/Cf from a sampler run, and a project row holds its DNL to 0.5 LSB.
-     - Open: the model is not built yet.
+     - row dnl of the ``linearity`` bench and the planted DAC unit drawn 1.1 times its size. The model reads
+       each unit's weight from an AC run of the sampler. Met (CI run, tt): 0.137 LSB; the planted unit reads
+       1.02 LSB and fails the row.
    * - DR10
      - Sixty whole-stage runs for the gain-error row were estimated at 120 CPU-minutes.
      - moderate
      - The block deck of DR3, with both points in one run.
      - gainerr, the block deck of DR3 (sampler, core, clkgen, bias) with both points in one run. Its CPU time is
-       tabled with the other benches' in the design notes, section on CI time: 66 runs, 35.1 minutes of the CI
-       run's 80.1 CPU-minutes.
+       tabled with the other benches' in the design notes, section on CI time: 66 runs, 27.5 minutes of the CI
+       run's 76.2 CPU-minutes.
    * - R1
      - A 5.8 Mohm triode with 0.45 pF of gate is an RC line of 2.6 us. Ninety nanoseconds after a step it still
        draws about three times its final current, so the residue is 1.5 mV from final, and a quasi-static model
@@ -114,8 +115,8 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
        the fed-back current is an eighth of the string's current and R can be eight times smaller for the same
        Ro. The string is built of 0.42/0.45 um low-Vt unit devices in series, 14 fixed and 31 switched a half,
        56 of them at the tt code of 17.
-     - settling bench with the -0.8 V residue first. Met on the extracted core (CI run): 45.3 and 57.5 ns at
-       tt, 47.9 and 56.7 ns at ss_cold, 50.3 and 56.9 ns at ff_hot (0 and 85 C).
+     - settling bench with the -0.8 V residue first. Met on the extracted core (CI run): 45.8 and 56.3 ns at
+       tt, 49.6 and 55.4 ns at ss_cold, 50.1 and 56.5 ns at ff_hot (0 and 85 C).
    * - R2
      - With 0.2 V of overdrive the triodes gated from the outputs cut off within the +-0.4 V swing a side, R falls
        by a third and the gain turns negative, while every planned bench looks only near zero output.
@@ -124,8 +125,8 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
        outputs' common mode through a switched-capacitor level shift (``ip/gateshift.spice``) whose reference
        is the replica of the followers from vcm, with about 0.49 V of overdrive. A project row holds the worst
        signed gain over -0.8 to +0.8 V of output.
-     - ota_ac, row gain_swing (74 dB), at all 27 points. Met on the extracted core: worst 75.56 dB at ss_cold,
-       85 C, 1.71 V (signoff sim of ota_ac).
+     - ota_ac, row gain_swing (74 dB), at all 27 points. Met on the extracted core (CI run): worst 75.53 dB at
+       ss_cold, 85 C, 1.71 V.
    * - R3
      - A parallel binary array has its highest resistance in the LSB device, which alone would need about
        9.6 pF of gate, 18 pF for the array, against a 1.5 pF load budget.
@@ -143,8 +144,8 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
        and the CMFB offset of DR15 is gone. The N cascodes went from three 16/1 fingers to six of 16/2 a side,
        because 1 um left gain_swing short at 0.5 V out and 85 C.
      - ota_ac, row gain_swing at the nine points of every corner, and the P cascode's margin in the design
-       notes (93 mV at ss, 85 C, schematic, before the N cascodes were lengthened). Met on the extracted core:
-       75.56 dB worst at ss_cold, 85 C, 1.71 V (signoff sim of ota_ac, 27 points).
+       notes (93 mV at ss, 85 C, schematic, before the N cascodes were lengthened). Met on the extracted core
+       (CI run, 27 points): 75.53 dB worst at ss_cold, 85 C, 1.71 V.
    * - DR12
      - gainerr's +-40 mV inputs gave only +-0.16 V of residue, and no row ran it hot at 1.71 V, so DR11's
        0.139% stayed unseen while the row passed.
@@ -152,9 +153,8 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
      - gainerr converts +-40 mV and +-0.2 V of input in one run (+-0.16 and +-0.8 V of residue) and reports
        the worse of the two slopes. The project row gain_error_hot runs it at 85 C and 1.71 V at every corner,
        without mismatch, to +-0.1%.
-     - row gain_error_hot; ``tests/test_gain_error.py``. Met on the extracted core (CI run): -0.065% at tt,
-       -0.071% at ss_cold and -0.059% at ff_hot. The mismatch row gain_error is missed at ss_cold (-0.186%) and
-       listed; see DR3.
+     - row gain_error_hot; ``tests/test_gain_error.py``. Met on the extracted core (CI run): -0.036% at tt,
+       -0.043% at ss_cold and -0.028% at ff_hot. The mismatch row gain_error is met too; see DR3.
    * - DR13
      - The amplifier gave 127 uV at tt and 140 uV at ss_cold (85 C, at the input) against about 84 uV left
        beside the sampled term. The input pair made a quarter of the output noise power, and the folding
@@ -164,7 +164,7 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
        and a 0.7 pF MIM between the outputs. The load devices' share X fell from 2.7 to 1.8. The noise bench
        prints each group's share.
      - noise row at every corner, with the group shares in the design notes. Met on the extracted core (CI
-       run): 115.6 uV at tt, 106.0 at ss_cold and 124.6 at ff_hot, the input pair 32 to 35% of the output
+       run): 116.3 uV at tt, 109.1 at ss_cold and 124.6 at ff_hot, the input pair 33 to 35% of the output
        noise power.
    * - DR14
      - The string's gates sat on a replica bias at 0.49 V of overdrive rather than on the outputs, as the
@@ -184,9 +184,9 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
      - Fixed and control sinks are the same 4/2 units, and the CMFB's refresh reference vcr comes from a
        replica of one half at a third, finger for finger, ending in a cascoded diode on control sinks.
      - the stage bench's cm_error_mv at every corner, under 5 mV. At the ota_ac operating point the outputs sit
-       within 1 mV of vcm at every corner (schematic, design notes). Open: the stage bench reads -6.7 mV at tt,
-       -5.8 at ss_cold and -8.8 at ff_hot at its first conversion (extracted core, CI run), of which about
-       -4.8 mV comes with the 0.72 V residue of that conversion and the rest is warm-up. Later conversions read
+       within 1 mV of vcm at every corner (schematic, design notes). Open: the stage bench reads -6.9 mV at tt,
+       -6.8 at ss_cold and -10.2 at ff_hot at its first conversion (extracted core, CI run). In an earlier run
+       (-6.7 mV at tt) about -4.8 mV came with the 0.72 V residue of that conversion and the rest was warm-up. Later conversions read
        -1 to -2 mV. The warm-up is slow because the gate shift pumps its reference tr at start-up (design
        notes).
    * - DR16
@@ -196,8 +196,8 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
      - cmc takes its DC through 1 Tohm from a transconductor on 1 F, so the CMFB's own capacitors close the
        common-mode loop at 1 MHz. A 1 GH inductor, as in the stability bench, was tried first and read the
        output noise 8% high. The fixture's high phases come from vdd through 50 ohm.
-     - psrr, 20 samples at each corner. Met on the extracted core (CI run): worst 81.8 dB at ff_hot, sample 2,
-       over 60 samples from 81.8 to 99.1 dB.
+     - psrr, 20 samples at each corner. Met on the extracted core (CI run): worst 85.1 dB at ff_hot, sample 2,
+       over 60 samples from 85.1 to 96.9 dB.
    * - DR17
      - settling and gainerr waited 6 cycles with no preset charge. At tt the output common mode was -180 mV off
        at cycle 3 and still -5.8 mV at the first measured conversion.
@@ -213,8 +213,8 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
      - The gates are no longer on the diode node. The level shift drives them from the outputs through its
        capacitors in phi2, and they hold their charge in phi1. The diode node tr only refreshes the shift's
        capacitors in phi1.
-     - settling at 0 and 85 C of every corner. Met on the extracted core (CI run): 45.3 and 57.5 ns at tt,
-       47.9 and 56.7 at ss_cold, 50.3 and 56.9 at ff_hot (0 and 85 C). The residue is within 1 uV of its value
+     - settling at 0 and 85 C of every corner. Met on the extracted core (CI run): 45.8 and 56.3 ns at tt,
+       49.6 and 55.4 at ss_cold, 50.1 and 56.5 at ff_hot (0 and 85 C). The residue is within 1 uV of its value
        at 380 ns from 200 ns on (tt, 85 C), so no slow tail is left.
    * - DR19
      - The ramp's points sat 50 mV from each threshold, so residues reached +-0.2 V, and +-0.6 V only at the
@@ -226,7 +226,7 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
        of the top-plate transmission gates (0.85 mV of residue at ff_hot). Lone low-Vt PMOS top-plate
        switches leave under 0.07 mV.
      - rows function_tt and function; ``tests/test_stage_error.py`` (the new ramp gives zero error on an ideal
-       stage). Met on the extracted core (CI run): 0.133 LSB at tt, 0.178 at ss_cold and 0.101 at ff_hot, every
+       stage). Met on the extracted core (CI run): 0.185 LSB at tt, 0.196 at ss_cold and 0.165 at ff_hot, every
        code right.
    * - DR20
      - The comparators' offset had no mismatch run (about 8 mV sigma was an estimate), and at ss_cold the first
@@ -250,8 +250,8 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
        under an explicit largest step (DR26) and save only the nodes they measure. The mismatch bench holds the
        comparators and the ladder alone. No row lost samples or points.
      - the CPU time of the whole run and of each bench, in the design notes, section on CI time. The
-       clean-clone run took 14 min 45 s and 80.1 CPU-minutes with the extracted core and the comparator
-       mismatch runs in it.
+       clean-clone run took 13 min 37 s and 76.2 CPU-minutes with the extracted core, the comparator mismatch
+       runs, the model, the logic benches and the flow in it.
    * - DR22
      - The followers' sources sit at 0.11 V at 0.5 V out against about 0.06 V for their sinks, so a lower
        output common mode would put the low follower's sink at its edge, worst cold. The CMFB refresh, the
@@ -281,7 +281,7 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
        AC benches hold it at tr through 1 GH. The project row gate_shift holds the built shift within
        +-16 mV of tr where the gain-error deck's last conversion ends (one trim code is about 19 mV of
        overdrive).
-     - row gate_shift. Met on the extracted core (CI run): -11.8 mV at tt, -5.9 at ss_cold and -14.4 at
+     - row gate_shift. Met on the extracted core (CI run): -11.9 mV at tt, -9.7 at ss_cold and -14.2 at
        ff_hot. The stage bench presets neither node and relies on its 13 cycles after the supply ramp.
    * - DR25
      - The first review allotted the amplifier 65 uV and the revised plan 84 uV, which closes only at 43 fF of

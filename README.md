@@ -31,31 +31,39 @@ The figures below come from the CI run (`make test`, which runs `signoff run sig
 tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, res and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low),
 with the supply and temperature points that each row asks for. The amplifier core is drawn, and every bench that
 holds it simulates its extracted netlist (capacitance only). The bias, sampler, comparators, ladder and clock
-generator are not drawn and run from their schematics. Rows that are not met are listed in `signoff/pending`
-with their reasons.
+generator are not drawn and run from their schematics. The model's rows run at tt only, as the specification
+compares the model with the transistors at the typical corner, and the logic's rows run once, as no SPICE corner
+bears on RTL. The flow times its own slow and fast Liberty corners. Every row is met but the 90 dB stretch gain,
+and `signoff/pending` is empty.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | Open-loop gain after trim | at least 80 dB | 83.75 dB | ss_cold, 85 C, 1.71 V | extracted core | met |
 | Open-loop gain, stretch | at least 90 dB | 83.75 dB | ss_cold, 85 C, 1.71 V | extracted core | missed (stretch) |
-| Phase margin at beta = 1/5 | at least 55 deg | 63.8 deg | ff_hot, 0 C | extracted core | met |
-| Common-mode loop phase margin | at least 45 deg | 84.2 deg | ff_hot, 85 C | extracted core | met |
-| Settling of a 0.8 V residue to 0.4 mV | at most 90 ns | 57.5 ns | tt, 85 C | extracted core | met |
-| Residue gain error, mean +- 3 sigma, 20 samples | +-0.1% | -0.186% | ss_cold | extracted core | missed (tt -0.097%, ff_hot -0.091%) |
+| Phase margin at beta = 1/5 | at least 55 deg | 63.3 deg | ff_hot, 0 C | extracted core | met |
+| Common-mode loop phase margin | at least 45 deg | 84.1 deg | ff_hot, 85 C | extracted core | met |
+| Settling of a 0.8 V residue to 0.4 mV | at most 90 ns | 56.5 ns | ff_hot, 85 C | extracted core | met |
+| Residue gain error, mean +- 3 sigma, 20 samples | +-0.1% | -0.090% | ss_cold | extracted core | met (tt +0.089%, ff_hot +0.088%) |
 | Input-referred noise (estimate from .noise and kT/C) | at most 130 uV | 124.6 uV | ff_hot, 85 C | extracted core | met |
-| Differential PSRR at 1 MHz, 20 samples | at least 45 dB | 81.8 dB | ff_hot, sample 2 | extracted core | met |
+| Differential PSRR at 1 MHz, 20 samples | at least 45 dB | 85.1 dB | ff_hot, sample 2 | extracted core | met |
 | Total power | at most 4 mW | 1.91 mW | tt | extracted core | met |
-| Stage error over a 16-point ramp, tt | at most 0.5 LSB | 0.133 LSB | tt | extracted core | met |
-| Stage error over a 16-point ramp, every corner | at most 0.5 LSB | 0.178 LSB | ss_cold | extracted core | met |
-| Model agreement, SNDR, logic bench and reset, flow slack and violations | | | | | not built yet |
+| Stage error over a 16-point ramp, tt | at most 0.5 LSB | 0.185 LSB | tt | extracted core | met |
+| Stage error over a 16-point ramp, every corner | at most 0.5 LSB | 0.196 LSB | ss_cold | extracted core | met |
+| Settled residue, model against transistors | at most 1.0 mV | 0.123 mV | tt | model against extracted core | met |
+| SNDR of the model with ideal back-end stages | at least 68 dB (stretch) | 70.2 dB | tt | model | met (stretch) |
+| Failures of the logic's self-checking bench | 0 | 0 | no corners | RTL around an ideal stage model | met |
+| Unknown outputs after reset, Icarus | 0 | 0 | no corners | RTL | met |
+| Setup slack of the routed logic, 5% derate | at least 0 ns | +0.196 ns | slow Liberty corner | routed logic | met |
+| Hold slack of the routed logic, 5% derate | at least 0 ns | +0.436 ns | fast Liberty corner | routed logic | met |
+| Routing and DRC violations of the routed logic | 0 | 0 | no corners | routed logic | met |
 
 The project's own rows in the same run:
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Gain over -0.8 to +0.8 V of output | at least 74 dB | 75.56 dB | ss_cold, 85 C, 1.71 V | met |
-| Gain error hot at low supply, no mismatch | +-0.1% | -0.071% | ss_cold, 85 C, 1.71 V | met |
-| Gate shift from its reference | +-16 mV | -14.4 mV | ff_hot | met |
+| Gain over -0.8 to +0.8 V of output | at least 74 dB | 75.53 dB | ss_cold, 85 C, 1.71 V | met |
+| Gain error hot at low supply, no mismatch | +-0.1% | -0.043% | ss_cold, 85 C, 1.71 V | met |
+| Gate shift from its reference | +-16 mV | -14.2 mV | ff_hot | met |
 | Comparator offset, 20 samples | +-40 mV | 37.2 mV | ss_cold, sample 5 | met |
 | Comparator decisions at 5 mV | all right | all right | every corner | met |
 | Strobe after the sampling instant | at least 0.5 ns | 0.90 ns | ff_hot | met |
@@ -63,11 +71,14 @@ The project's own rows in the same run:
 | Ladder current | at most 20 uA | 13.0 uA | ff_hot | met |
 | DAC break-before-make | no overlap | none | every corner | met |
 | Trim table against the trim rule | no difference | none | every corner | met |
+| DNL of the model with the sampler's unit weights | +-0.5 LSB | 0.137 LSB | tt | met |
 
 `signoff run signoff/core.toml` signs the drawn core off on its own: DRC (KLayout and Magic) and LVS are clean,
 the extracted core's open-loop gain after trim is at least 83.75 dB (ss_cold, 85 C, 1.71 V) over the 27 points,
 and both planted faults of the core are caught (shorted nets by LVS, uncrossed followers by the gain row). The
-whole CI run took 14 min 45 s and 80 CPU-minutes (user plus sys) on 8 cores.
+stage's two planted faults are caught too: a DAC unit drawn 1.1 times its size (DNL 1.02 LSB) and a broken
+bubble removal (76 failures of the logic bench). The whole clean-clone CI run took 13 min 37 s of wall time and
+76.2 CPU-minutes (74.0 user and 2.2 sys) on 8 cores.
 
 ## Building and testing
 

@@ -7,8 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from mdac.runlog import BenchOutputError, core_instances, figures, need, read_text  # noqa: E402
+from mdac.stage_error import conversions  # noqa: E402
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({NUMBER})\s*$")
 HEADER = re.compile(rf"^\*\s*run at (\S+), ({NUMBER}) V, ({NUMBER}) C\s*$")
 POINT = re.compile(rf"^point target=(\S+) gain=(\S+) phase=(\S+) latch=(\S+)\s*$")
 SHARE = re.compile(rf"^share_([a-z_]+)_pct\s*=\s*(\S+)\s*$")
@@ -38,17 +41,11 @@ GROUP_LABELS = {
 }
 
 
-class RunError(RuntimeError):
-    """A run folder, file or line that a plot needs is missing or garbled."""
+# A run folder, file or line that a plot needs is missing or garbled.
+RunError = BenchOutputError
 
 
 # Parsing
-
-def read_text(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RunError(f"{path} does not exist")
-    return path.read_text(errors="replace")
 
 
 def number(text, what):
@@ -59,23 +56,6 @@ def number(text, what):
     if not np.isfinite(value):
         raise RunError(f"{what} is {value}")
     return value
-
-
-def figures(text):
-    """Every 'name = number' line, the last value of each name winning."""
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
-def need(values, *names, source="the run"):
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise RunError(f"{source} printed no " + ", ".join(missing))
-    return [values[name] for name in names]
 
 
 def deck_conditions(deck):
@@ -92,22 +72,12 @@ def core_is_extracted(netlist):
 
     The schematic's core holds the ota, trim, cmfb and gateshift subcircuits instead.
     """
-    inside = False
     devices = 0
-    for line in netlist.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == "core"
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x"):
-            model = [field for field in fields[1:] if "=" not in field][-1].lower()
-            if not model.startswith("sky130_fd_pr__"):
-                return False
-            devices += 1
+    for fields in core_instances(netlist):
+        model = [field for field in fields[1:] if "=" not in field][-1]
+        if not model.startswith("sky130_fd_pr__"):
+            return False
+        devices += 1
     return devices > 0
 
 
@@ -158,30 +128,6 @@ def settling_error(time, value, start, final):
         raise RunError("the record does not span phi2 up to the final value's read")
     window = time >= start
     return time[window] - start, value[window] - final
-
-
-def conversions(log):
-    """Rows (index, input, code, residue, reference) of the stage bench, checked against its count."""
-    expected = need(figures(log), "conversions", source="stage")[0]
-    rows = []
-    for line in log.splitlines():
-        fields = line.split()
-        if not fields or fields[0] != "conversion":
-            continue
-        if len(fields) != 6:
-            raise RunError(f"conversion line '{line.strip()}' has {len(fields) - 1} fields, not 5")
-        rows.append([number(field, "conversion field") for field in fields[1:]])
-    if len(rows) != expected or len(rows) < 2:
-        raise RunError(f"{len(rows)} conversion lines for {expected:g} conversions")
-    data = np.array(rows)
-    if not np.array_equal(data[:, 0], np.arange(len(rows))):
-        raise RunError("conversion lines are out of order")
-    codes = data[:, 2]
-    if np.any((codes < 0) | (codes > 6) | (codes != np.round(codes))):
-        raise RunError("codes must be whole numbers from 0 to 6")
-    if np.any(data[:, 4] <= 0):
-        raise RunError("the reference at the pins must be positive")
-    return data
 
 
 def noise_shares(post):

@@ -19,6 +19,7 @@ import numpy as np
 from mdac.comparator_offset import flip_point
 from mdac.linearity import CODES, coherent_sine, dnl_lsb, full_scale_ramp, output_codes, sndr_db
 from mdac.noise_sum import STAGE_GAIN
+from mdac.stage_error import conversions
 from mdac.runlog import BenchOutputError, figures, need, records, run_dir, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -454,13 +455,7 @@ def dynamic_parameters(corner, jobs, with_noise):
 
 
 def transistor_ramp(text):
-    rows = records(text, "conversion", 5)
-    expected = int(figures(text).get("conversions", -1))
-    if expected < 2 or len(rows) != expected:
-        raise BenchOutputError(f"{len(rows)} conversion records for {expected} conversions")
-    index, vin, code, residue, vref = np.array(rows).T
-    if not np.array_equal(index, np.arange(expected)):
-        raise BenchOutputError("conversion records are out of order")
+    index, vin, code, residue, vref = conversions(text).T
     return vin, code.astype(int), residue, vref
 
 

@@ -7,7 +7,7 @@ import math
 import os
 import re
 
-from mdac.runlog import BenchOutputError, run_post, figures, need, read_text, run_dir
+from mdac.runlog import BenchOutputError, core_instances, figures, need, read_text, run_dir, run_post
 
 BOLTZMANN = 1.380649e-23
 STAGE_GAIN = 4.0
@@ -58,18 +58,9 @@ def extracted_group(drain, gate, source):
 def extracted_groups(netlist):
     """Group of every transistor in the extracted core's subcircuit, by lower-case instance name."""
     groups = {}
-    inside = False
-    for line in netlist.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == "core"
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x") and len(fields) > 5 and "fet" in fields[5]:
-            groups[keyword] = extracted_group(*(net.lower() for net in fields[1:4]))
+    for fields in core_instances(netlist):
+        if len(fields) > 5 and "fet" in fields[5]:
+            groups[fields[0]] = extracted_group(*fields[1:4])
     return groups
 
 

@@ -37,11 +37,26 @@ def figures(text):
     return values
 
 
-def need(values, *names):
+def need(values, *names, source="the bench"):
     missing = [name for name in names if name not in values]
     if missing:
-        raise BenchOutputError("not printed by the bench: " + ", ".join(missing))
+        raise BenchOutputError(f"{source} printed no " + ", ".join(missing))
     return [values[name] for name in names]
+
+
+def core_instances(netlist):
+    """Fields of every instance line inside the subcircuit `core`, as lower-case strings."""
+    inside = False
+    for line in netlist.splitlines():
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "core"
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("x"):
+            yield fields
 
 
 def records(text, tag, width):

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from mdac.runlog import BenchOutputError, run_post, figures, read_text, records, run_dir
+from mdac.runlog import BenchOutputError, figures, need, read_text, records, run_dir, run_post
 
 FULL_SCALE = 1.6
 BITS = 12
@@ -31,15 +31,29 @@ def error_lsb(vin, code, residue, vref):
     return float(np.max(np.abs(error)) / LSB)
 
 
+def conversions(text):
+    """Rows (index, input, code, residue, reference) of the stage bench's conversion lines, checked against
+    the count that it prints."""
+    rows = records(text, "conversion", 5)
+    expected = int(need(figures(text), "conversions", source="the stage bench")[0])
+    if expected < 2 or len(rows) != expected:
+        raise BenchOutputError(f"{len(rows)} conversion lines for {expected} conversions")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BenchOutputError("a conversion line holds a value that is not finite")
+    if not np.array_equal(data[:, 0], np.arange(expected)):
+        raise BenchOutputError("conversion lines are out of order")
+    codes = data[:, 2]
+    if np.any((codes < 0) | (codes > 6) | (codes != np.round(codes))):
+        raise BenchOutputError("codes must be whole numbers from 0 to 6")
+    if np.any(data[:, 4] <= 0):
+        raise BenchOutputError("the reference at the pins must be positive")
+    return data
+
+
 def main():
     text = read_text(run_dir() / "run.log")
-    rows = records(text, "conversion", 5)
-    expected = int(figures(text).get("conversions", -1))
-    if expected < 2 or len(rows) != expected:
-        raise BenchOutputError(f"{len(rows)} conversion records for {expected} conversions")
-    index, vin, code, residue, vref = np.array(rows).T
-    if not np.array_equal(index, np.arange(expected)):
-        raise BenchOutputError("conversion records are out of order")
+    index, vin, code, residue, vref = conversions(text).T
     print(f"err_lsb = {error_lsb(vin, code, residue, vref):.4f}")
     print(f"vref_min_v = {vref.min():.6f}")
     print(f"vref_max_v = {vref.max():.6f}")

@@ -17,16 +17,6 @@ FLAT_CORE = (".subckt core vdd vss inp inn\n"
              "Cw0 a vdd 1e-15\n.ends\n")
 
 
-def ideal_stage_log(vref=0.8, skip=None, count=16):
-    lines = [f"conversions = {count}"]
-    for index, vin in enumerate(np.linspace(-0.75, 0.75, count)):
-        if index == skip:
-            continue
-        code = int(np.searchsorted(plots.THRESHOLDS, vin))
-        lines.append(f"conversion {index} {vin:.6f} {code} {4 * vin - (code - 3) * vref:.6f} {vref}")
-    return "\n".join(lines) + "\n"
-
-
 def noise_run(base, cells=FLAT_CORE, post=None, title="* run at tt, 1.8 V, 85 C"):
     folder = base / "mdac.sim.noise" / "spec" / "noise" / "tt_temp_85"
     folder.mkdir(parents=True)
@@ -65,28 +55,6 @@ def test_garbled_or_cut_gain_log_fails(change):
     assert change[0] in log
     with pytest.raises(plots.RunError):
         plots.gain_points(log.replace(change[0], change[1], 1))
-
-
-# stage conversion lines
-
-def test_conversions_known_answer():
-    data = plots.conversions(ideal_stage_log())
-    assert data.shape == (16, 5)
-    assert list(data[[0, 15], 2]) == [0, 6]
-    assert data[0, 3] == pytest.approx(4 * -0.75 + 3 * 0.8, abs=1e-6)
-
-
-@pytest.mark.parametrize("log", [
-    ideal_stage_log(skip=7),
-    ideal_stage_log().replace("conversions = 16\n", ""),
-    ideal_stage_log().replace("conversion 3 ", "conversion 4 ", 1),
-    ideal_stage_log().replace(" 0.8\n", " 0.8 extra\n", 1),
-    ideal_stage_log(vref=-0.8),
-    ideal_stage_log().replace("conversion 15 0.750000 6", "conversion 15 0.750000 7"),
-])
-def test_bad_stage_log_fails(log):
-    with pytest.raises(plots.RunError):
-        plots.conversions(log)
 
 
 # settling record

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from mdac.runlog import BenchOutputError, figures, records
-from mdac.stage_error import LSB, error_lsb, rebuild
+from mdac.stage_error import LSB, conversions, error_lsb, rebuild
 
 THRESHOLDS = np.array([-0.5, -0.3, -0.1, 0.1, 0.3, 0.5])
 
@@ -91,3 +91,37 @@ def test_ramp_near_every_threshold_and_at_the_ends_gives_zero_error_when_ideal()
     code, residue = ideal_stage(vin, 0.7995)
     assert np.abs(residue).max() == pytest.approx(0.7215, abs=1e-6)
     assert error_lsb(vin, code, residue, np.full(16, 0.7995)) == pytest.approx(0.0, abs=1e-9)
+
+
+# The stage bench's conversion lines
+
+def ideal_stage_log(vref=0.8, skip=None, count=16):
+    lines = [f"conversions = {count}"]
+    for index, vin in enumerate(np.linspace(-0.75, 0.75, count)):
+        if index == skip:
+            continue
+        code, residue = ideal_stage(vin, vref)
+        lines.append(f"conversion {index} {vin:.6f} {code} {residue:.6f} {vref}")
+    return "\n".join(lines) + "\n"
+
+
+def test_conversions_known_answer():
+    data = conversions(ideal_stage_log())
+    assert data.shape == (16, 5)
+    assert list(data[[0, 15], 2]) == [0, 6]
+    assert data[0, 3] == pytest.approx(4 * -0.75 + 3 * 0.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("log", [
+    ideal_stage_log(skip=7),
+    ideal_stage_log().replace("conversions = 16\n", ""),
+    ideal_stage_log().replace("conversion 3 ", "conversion 4 ", 1),
+    ideal_stage_log().replace(" 0.8\n", " 0.8 extra\n", 1),
+    ideal_stage_log().replace(" 0.8\n", " nan\n", 1),
+    ideal_stage_log(vref=-0.8),
+    ideal_stage_log().replace("conversion 15 0.750000 6", "conversion 15 0.750000 7"),
+    ideal_stage_log(count=1),
+])
+def test_bad_stage_log_fails(log):
+    with pytest.raises(BenchOutputError):
+        conversions(log)

@@ -402,6 +402,15 @@ The row holds with about 0.01% to spare on either side, which is less than one s
 widen it as the square root of their capacitance (450 fF for 0.82 of the sigma) at the cost of load, settling time
 and current, and were not tried.
 
+In both clean-clone CI runs ``signoff`` noted that a gain-error operating point converged only through
+ngspice's transient fallback, after gmin and source stepping failed. The second run's logs show which: the first
+operating point of tt, sample 3, the one that gives the levels for the presets; no other of the 66 runs needed
+it. Its levels lie with
+the other samples' (the CMFB reference vcr at 0.734 V against 0.723 to 0.732 V for samples 2 and 4 and the
+unmismatched run, the shift's reference tr at 1.524 V against 1.505 to 1.515 V), and its gain error, -0.042%,
+lies inside the spread of the row. The run was kept as it is; why that sample's operating point is hard to
+find was not looked into.
+
 Model
 -----
 
@@ -468,7 +477,10 @@ CI time
 
 CI may run on 2 cores within 120 minutes, so the whole ``.ci/run`` must stay under 100 CPU-minutes. The clean-clone
 run of ``.ci/run`` with the extracted core, the model, the logic and its flow took 13 min 37 s of wall time and
-76.2 CPU-minutes (74.0 user and 2.2 sys) on 8 cores. The table gives each bench's time in that run, summed over
+76.2 CPU-minutes (74.0 user and 2.2 sys) on 8 cores. A second clean-clone run of the same design, after a change
+to the post scripts' parsing only, printed the same figures and took 15 min 42 s and 86.4 CPU-minutes (84.2 user
+and 2.3 sys). Most benches ran slower in it (stage 414 against 314 s a run, model 9.6 against 6.9 minutes), while
+ota_ac and settling ran a little faster; the decks were the same, so the spread is the machine's. The table gives each bench's time in the first run, summed over
 its runs from the times of each run's files (single-threaded runs, so close to their CPU time), beside one run of
 the bench at tt on the extracted core with the decks as they stood before they were shortened (``signoff sim ...
 --corner tt -j 1``, user time). The sums come to about 82 minutes, above the measured CPU time, because a run's

@@ -103,7 +103,7 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
      - The block deck of DR3, with both points in one run.
      - gainerr, the block deck of DR3 (sampler, core, clkgen, bias) with both points in one run. Its CPU time is
        tabled with the other benches' in the design notes, section on CI time: 66 runs, 27.5 minutes of the CI
-       run's 76.2 CPU-minutes.
+       run's 76.2 CPU-minutes (28.8 of 86.4 in a second run of the same design).
    * - R1
      - A 5.8 Mohm triode with 0.45 pF of gate is an RC line of 2.6 us. Ninety nanoseconds after a step it still
        draws about three times its final current, so the residue is 1.5 mV from final, and a quasi-static model
@@ -250,8 +250,9 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
        under an explicit largest step (DR26) and save only the nodes they measure. The mismatch bench holds the
        comparators and the ladder alone. No row lost samples or points.
      - the CPU time of the whole run and of each bench, in the design notes, section on CI time. The
-       clean-clone run took 13 min 37 s and 76.2 CPU-minutes with the extracted core, the comparator mismatch
-       runs, the model, the logic benches and the flow in it.
+       clean-clone run took 13 min 37 s and 76.2 CPU-minutes, and a second one of the same design 15 min 42 s
+       and 86.4 CPU-minutes, with the extracted core, the comparator mismatch runs, the model, the logic
+       benches and the flow in it.
    * - DR22
      - The followers' sources sit at 0.11 V at 0.5 V out against about 0.06 V for their sinks, so a lower
        output common mode would put the low follower's sink at its edge, worst cold. The CMFB refresh, the

@@ -77,8 +77,9 @@ The project's own rows in the same run:
 the extracted core's open-loop gain after trim is at least 83.75 dB (ss_cold, 85 C, 1.71 V) over the 27 points,
 and both planted faults of the core are caught (shorted nets by LVS, uncrossed followers by the gain row). The
 stage's two planted faults are caught too: a DAC unit drawn 1.1 times its size (DNL 1.02 LSB) and a broken
-bubble removal (76 failures of the logic bench). The whole clean-clone CI run took 13 min 37 s of wall time and
-76.2 CPU-minutes (74.0 user and 2.2 sys) on 8 cores.
+bubble removal (76 failures of the logic bench). Two clean-clone CI runs of this design on 8 cores, with the same
+figures, took 13 min 37 s and 15 min 42 s of wall time and 76.2 and 86.4 CPU-minutes (user plus sys), under the
+100 CPU-minutes that lets a 2-core machine finish inside CI's 120 minutes.
 
 ## Building and testing
 

@@ -1,10 +1,11 @@
-Stage transient: supply ramp, 13 cycles for the CMFB, then a 16-point input ramp over +-0.78 V
+Stage transient: CMFB and gate shift preset, 3 warm-up cycles, then a 16-point input ramp over +-0.78 V
 
 .include $ROOT/ip/mdac.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/trim_codes.spice
 
-.param period=200n warmup=13
+* numparam keeps warmup a hair above its value, so levels compare against half-integers
+.param period=200n warmup=3
 
 * Ramp: 15 mV either side of every threshold, so that residues reach +-0.34 V,
 * then +-0.65 V and the ends of the full scale at +-0.78 V
@@ -13,22 +14,29 @@ Stage transient: supply ramp, 13 cycles for the CMFB, then a 16-point input ramp
 .func point(j) {j < 7.5 ? -magnitude(7 - j) : magnitude(j - 8)}
 .func level(k) {k < warmup - 0.5 ? 0 : point(k - warmup)}
 
-* Supply, references and bias, ramped up together over 0.2 us. The SC CMFB starts from empty
-* capacitors and keeps about 0.58 of its error from one cycle to the next, so every cycle of
-* ramp is a cycle less of warm-up.
-Vsup vsup 0 PWL(0 0 0.2u {vdd})
+* CMFB and gate-shift preset. In phi1 the outputs sit at vcm and the refresh capacitors hold
+* vcm - vcr and vcm - tr, so the sense side settles where cmc equals vcr and tg equals tr. Those
+* levels move with the corner, so .control reads them from an operating point and sets them here
+* before the transient. Started from empty capacitors after a supply ramp, the stage needed 13
+* cycles, because the gate shift pumps tr at start-up (design notes).
+.param cmc_level=0 tg_level=0
+.ic v(xdut.cmc)={cmc_level} v(xdut.tg)={tg_level}
+
+* Supply, references and bias, each through the resistance of its pin
+Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
-Vrp vrp_s 0 PWL(0 0 0.2u 1.3)
+Vrp vrp_s 0 1.3
 Rrp vrp_s vrefp 20
-Vrn vrn_s 0 PWL(0 0 0.2u 0.5)
+Vrn vrn_s 0 0.5
 Rrn vrn_s vrefn 20
-Vcm vcm_s 0 PWL(0 0 0.2u 0.9)
+Vcm vcm_s 0 0.9
 Rcm vcm_s vcm 20
-Iref vsup ibias PWL(0 0 0.2u 20u)
+Iref vsup ibias 20u
 Rref vsup ibias 1meg
 
-* Clock: high half is phi1, so each conversion samples on the falling edge at k*period + period/2
-Vclk clk_s 0 PULSE(0 {vdd} 0 0.2n 0.2n {period/2 - 0.2n} {period})
+* Clock: high half is phi1, so each conversion samples on the falling edge at k*period + period/2.
+* It starts high, so the operating point is taken in phi1 with the refresh capacitors on their references.
+Vclk clk_s 0 PULSE({vdd} 0 {period/2} 0.2n 0.2n {period/2 - 0.2n} {period})
 Rclk clk_s clk 50
 
 * Input: one level a cycle, changed 20 ns after the previous sampling instant, with a 1 ns edge
@@ -39,9 +47,9 @@ Bvn vinn_s 0 V = 0.9 - 0.5*ramp(time)
 Rvp vinp_s vinp 50
 Rvn vinn_s vinn 50
 
-* Trim from the committed table, and reset released after the supply ramp
+* Trim from the committed table, and reset released in the first phi1, before the first latch
 Xtrim t4 t3 t2 t1 t0 trim_pins
-Vrst rst_s 0 PWL(0 0 0.3u 0 0.3001u {vdd})
+Vrst rst_s 0 PWL(0 0 50n 0 50.1n {vdd})
 Rrst rst_s rst_n 1k
 
 * A largest step of 2 ns in place of the 0.1 ns that the step argument alone
@@ -57,9 +65,15 @@ Xnextn vdd 0 outn vcm phi2 phi2b next_stage
 
 .control
 set num_threads=1
+* preset levels, read in phi1
+op
+alterparam cmc_level = $&xdut.xcore.vcr
+alterparam tg_level = $&xdut.tr
+reset
+
 save v(vinp) v(vinn) v(outp) v(outn) v(vrefp) v(vrefn) v(vcm) v(vdd) v(vsup) v(ibias)
 + v(code2) v(code1) v(code0) v(xdut.phi1e) v(phi2) i(vsup) i(vrp) i(vrn) i(vcm)
-tran 0.1n 5.85u 0 2n
+tran 0.1n 3.85u 0 2n
 
 let vindiff = v(vinp) - v(vinn)
 let residue = v(outp) - v(outn)
@@ -73,7 +87,7 @@ let pinpower = -v(vdd)*i(vsup) - v(vrefp)*i(vrp) - v(vrefn)*i(vrn) - v(vcm)*i(vc
 echo "conversions = 16"
 let conv = 0
 while conv < 16
-  let search = (conv + 13)*200n + 50n
+  let search = (conv + 3)*200n + 50n
   meas tran tsample when v(xdut.phi1e)=0.9 fall=1 td=$&search
   let search = tsample + 10n
   meas tran tend when v(phi2)=0.9 fall=1 td=$&search

@@ -110,7 +110,8 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 | `rtl/` | decision logic and its d_cosim wrapper |
 | `flow/` | the logic's flow: its stock-flow configuration, SDC, run script and final timing |
 | `benches/` | ngspice decks, one per bench of `signoff/mdac.toml`, the block decks, and the generated trim table |
-| `mdac/` | measurement code (residue rebuild, settling time, noise sum) and the trim rule |
+| `model/` | the stage's real-number SystemVerilog model |
+| `mdac/` | measurement code (residue rebuild, settling time, gain error, noise sum, comparator offset, SNDR and DNL), the trim rule, and the command benches `model`, `linearity` and `logic` |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `layout/` | the core's drawing script (klayout.db) and its picture's renderer; `doc/core_layout.png` is the picture |
 | `doc/datasheet.rst` | the datasheet, with its plots beside it; `doc/plots.py` draws them (`make plots`) |

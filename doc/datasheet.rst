@@ -151,8 +151,10 @@ Every figure in this sheet was simulated with the stage driven as below.
    * - load
      - the next stage, 0.6 pF of MIM a side behind a transmission gate that tracks in phi2
    * - start-up
-     - 13 clock cycles after a 0.2 us supply ramp before the first conversion is used, for the SC CMFB to
-       settle. The output common mode is then 6.7 mV below vcm at tt (stage bench).
+     - 13 clock cycles after a 0.2 us supply ramp before the first conversion is used, for the SC CMFB and
+       the gate shift to settle from empty capacitors; the output common mode was then 6.9 mV below vcm at tt
+       (the stage deck of that form, extracted core). The benches preset both from an operating point and use
+       the fourth conversion, where it is 5.6 mV below vcm at tt (stage bench).
 
 The process corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot
 (ff, 1.89 V, 85 C, resistors and capacitors low). A row that names supply and temperature points is run at
@@ -209,7 +211,7 @@ gives it. "Extracted core" means that the bench simulated the core's extracted n
 every other block from its schematic. "Schematic" means that the bench holds no core. "Model" means the
 real-number model of ``model/mdac_model.sv``, whose parameters come from block runs at tt on the extracted
 core. The tt runs behind the plots below (``signoff sim``, extracted core) agree with these figures where
-they overlap: settling 45.75 and 56.35 ns at 0 and 85 C, noise 116.31 uV, stage error 0.1854 LSB and a lowest
+they overlap: settling 45.75 and 56.35 ns at 0 and 85 C, noise 116.31 uV, stage error 0.1852 LSB and a lowest
 gain over the swing of 76.59 dB at tt.
 
 The specification's rows:
@@ -286,13 +288,13 @@ The specification's rows:
      - met
    * - Stage error over a 16-point ramp at every corner (function)
      - at most 0.5 LSB
-     - 0.196 LSB
+     - 0.197 LSB
      - ss_cold
      - extracted core
      - met
    * - Settled residue, model against extracted transistors (model_agreement)
      - at most 1.0 mV
-     - 0.123 mV
+     - 0.128 mV
      - tt
      - model against extracted core
      - met
@@ -470,7 +472,7 @@ and the chosen code lies 6 codes below it. The back-off covers the drift of R/Ro
      - 60
 
 A tester applies the code of the part's process corner to the trim pins, a 1 as vdd and a 0 as 0 V, and
-holds it whenever the stage is powered. The benches apply it from the start of the supply ramp. A tt part, for example, gets t4 and t0 at vdd and
+holds it whenever the stage is powered. The benches apply it from the start of the run. A tt part, for example, gets t4 and t0 at vdd and
 t3, t2 and t1 at 0 V. Note that the stage brings neither the core's inputs nor its open-loop gain out to a pin,
 so the edge cannot be searched on a part through these pins. The codes above are the rule's result in
 simulation, and the code for a part is chosen by its process corner.

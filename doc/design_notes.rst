@@ -292,8 +292,14 @@ Benches
        -6.8 and -10.2 mV in the clean-clone CI run after the low-Vt switches went in. About -4.8 mV of
        that is how the common mode moves with a 0.72 V residue (the last conversion reads -4.8 mV at tt), and later
        conversions read -1 to -2 mV. The residues did not move by more than 10 uV between the 1 us and 0.2 us ramps.
-       With the levels held and only 4 warm-up cycles, the first conversions carried up to -0.35 V of common-mode
-       error and the first residue was 6 mV off, so the stage keeps its 13 cycles.
+       With the levels held until the ramp ended and only 4 warm-up cycles, the first conversions carried up to
+       -0.35 V of common-mode error and the first residue was 6 mV off. The stage deck now starts as the block
+       decks do: the supply is on from the start, cmc and the string's gate are preset with .ic to vcr and tr read
+       from an operating point in phi1, and three cycles pass before the first conversion. Against the 13-cycle
+       deck after the ramp, no residue moved by more than 7 uV and no code changed at any corner, and the first
+       conversion's common-mode error is -5.6 mV at tt, -4.5 mV at ss_cold and -6.4 mV at ff_hot (signoff sim of
+       stage, extracted core), still above the 5 mV aimed for at tt and ff_hot. A run took 212 s at tt instead of
+       about 330 s.
 
 Gain error at ss_cold
 ---------------------
@@ -432,7 +438,7 @@ switches went in (``signoff sim signoff/mdac.toml model --corner tt -j 1``, extr
 ``agree_mv`` = 0.121 mV against the 1 mV row and ``sndr_db`` = 70.3 dB against the 68 dB stretch row; the
 ``linearity`` bench read ``dnl_lsb`` = -0.053 LSB against 0.5 LSB. A residue at 0.78 V of input, for instance,
 read 0.721191 V on the transistors and 0.721312 V in the model. In the clean-clone CI run, after the low-Vt
-switches and the shorter flip-around unit, ``agree_mv`` read 0.123 mV, ``sndr_db`` 70.2 dB and ``dnl_lsb``
+switches and the shorter flip-around unit and with the preset stage deck, ``agree_mv`` read 0.128 mV, ``sndr_db`` 70.2 dB and ``dnl_lsb``
 0.137 LSB. The shorter flip-around unit puts the stage's gain about 0.03% above 4, which an ideal back end
 sees as a step at each threshold: 0.03% of the 0.8 V residue is 0.24 mV, about 0.15 LSB referred to the
 residue (1.56 mV). That estimate, not a run, is the likely reason the DNL moved from -0.053 to 0.137 LSB. The planted DAC unit drawn 1.1 times its size read
@@ -476,18 +482,23 @@ CI time
 -------
 
 CI may run on 2 cores within 120 minutes, so the whole ``.ci/run`` must stay under 100 CPU-minutes. The clean-clone
-run of ``.ci/run`` with the extracted core, the model, the logic and its flow took 13 min 37 s of wall time and
-76.2 CPU-minutes (74.0 user and 2.2 sys) on 8 cores. A second clean-clone run of the same design, after a change
-to the post scripts' parsing only, printed the same figures and took 15 min 42 s and 86.4 CPU-minutes (84.2 user
-and 2.3 sys). Most benches ran slower in it (stage 414 against 314 s a run, model 9.6 against 6.9 minutes), while
-ota_ac and settling ran a little faster; the decks were the same, so the spread is the machine's. The table gives each bench's time in the first run, summed over
+run of ``.ci/run`` with the extracted core, the model, the logic and its flow took 12 min 51 s of wall time and
+74.1 CPU-minutes (71.9 user and 2.2 sys) on 8 cores. The table gives each bench's time in that run, summed over
 its runs from the times of each run's files (single-threaded runs, so close to their CPU time), beside one run of
 the bench at tt on the extracted core with the decks as they stood before they were shortened (``signoff sim ...
---corner tt -j 1``, user time). The sums come to about 82 minutes, above the measured CPU time, because a run's
-file times probably also count time spent waiting for a core. A table of the same benches on the schematic, before the
-core was drawn, was not kept. Before the model, the logic benches and the flow went in, the run took 14 min 45 s
-and 80.1 CPU-minutes; gainerr and stage ran faster in this run (25 against 32 s and 314 against 395 s a run),
-for a reason not looked into.
+--corner tt -j 1``, user time). The sums come to about 80 minutes, above the measured CPU time; a run's file
+times probably also count time spent waiting for a core. A table of the same benches on the schematic, before
+the core was drawn, was not kept.
+
+A failure met here: the CPU time of one and the same run is not steady on this machine. Before the stage deck was
+preset, three clean-clone runs of one design printed the same figures and took 76.2, 86.4 and 102.3 CPU-minutes
+(13 min 37 s, 15 min 42 s and 18 min 35 s of wall time); the last was above the cap. The decks were the same, and
+the stage runs moved most, from 314 to 547 s a run, so the spread is the machine's: its cores are virtual, and
+eight long runs side by side probably contend for them. The cure was a shorter deck, not a different count of
+jobs: the stage deck now presets the CMFB and the gate shift and warms up for three cycles instead of thirteen
+(section on benches, the table's row on the stage's common-mode error). That took a stage run at tt from about
+330 to 212 s alone and the CI run's stage time from 15.7 to 12.1 minutes. A run as slow as the 102.3-minute one
+would now come to about 90 to 95 minutes, an estimate from its per-bench times, not a run.
 
 .. list-table::
    :header-rows: 1
@@ -500,73 +511,73 @@ for a reason not looked into.
      - Earlier decks, seconds a run
    * - gainerr
      - 66
-     - 27.5
-     - 25
+     - 28.6
+     - 26
      - 50
    * - stage
      - 3
-     - 15.7
-     - 314
+     - 12.1
+     - 242
      - 408
    * - model (block runs at tt and the 16-point ramp, summed)
      - 16
-     - 6.9
-     - 26
+     - 6.7
+     - 25
      - -
    * - settling
      - 6
-     - 4.9
-     - 49
+     - 4.7
+     - 47
      - 68
    * - ota_ac
      - 27
-     - 4.8
-     - 11
+     - 4.4
+     - 10
      - 14
    * - comparator_offset
      - 60
-     - 3.2
-     - 3.2
+     - 3.5
+     - 3.5
      - 5.2
    * - comparator_tb
      - 3
-     - 2.9
-     - 59
+     - 3.3
+     - 66
      - 70
    * - psrr
      - 60
-     - 2.3
-     - 2.3
+     - 2.8
+     - 2.8
      - 5.8
    * - flow (one thread, wall time of the command)
      - 1
-     - 1.9
-     - 113
+     - 2.3
+     - 137
      - -
    * - linearity (wall time of the command)
      - 1
      - 1.1
      - 67
      - -
-   * - noise, trim, clkgen_tb, stability, sampler_tb, ladder_tb, logic
+   * - noise, trim, clkgen_tb, sampler_tb, stability, ladder_tb, logic
      - 22
-     - 2.4
+     - 2.9
      - -
      - -
    * - core_ac (signoff/core.toml)
      - 27
-     - 1.7
-     - 3.7
+     - 1.3
+     - 2.9
      - -
    * - faults: large_dac_unit (linearity again)
      - -
-     - 2.7
+     - 3.0
      - -
      - -
    * - faults: uncrossed_feedback (core_ac again)
      - 27
-     - 2.3
-     - 4.5
+     - 2.1
+     - 4.1
      - -
    * - faults: layout_short (LVS again)
      - -
@@ -579,7 +590,7 @@ parameters (about 13 s of its time) and integrates five cycles with the clock's 
 one thread a run, the gain-error presets set with ``alter`` instead of a ``reset`` (which read the netlist twice),
 one warm-up cycle after the presets instead of two, a final-value window of 220 ns instead of 380 ns in settling
 (the residue is within 1 uV of its later value from 200 ns on), and a largest step of 0.2 ns in the sampler deck.
-The stage deck runs about as long as before, with 13 warm-up cycles after a shorter supply ramp (see above). The
+The stage deck is preset and warms up for three cycles, where it had 13 after a supply ramp (see above). The
 stage runs at 2 ns and gainerr and settling at 1 ns. Against the 0.1 ns that ``tran 0.1n`` alone would pin,
 gainerr moved no residue by more than 17 uV (0.001% of gain error) and took 73 s instead of 30 s, and settling
 read 57.0 ns instead of 57.5 ns and took 148 s instead of 53 s (tt, 85 C for settling, extracted core, one run of
@@ -640,8 +651,8 @@ ss_hot_low is the slow process hot at low supply. ff_hot_low is the fast process
 side has the least headroom. ff_cold_high is where the gain is highest and the code sits nearest its latch edge.
 Each corner ran ota_ac, settling and stage, and the over-range and trim sweep decks described below. Stability,
 gain error, noise, PSRR and the block benches were not run at the crossings. The figures below are from a run
-with the circuits and decks of the CI run (comparator latch at L = 0.3, stage deck with its 0.2 us supply ramp
-and 13 warm-up cycles). An earlier run with the older stage deck (1 us ramp, 12 cycles) read -20 to -21 mV of
+with the circuits and decks of the CI run of that time (comparator latch at L = 0.3, stage deck with its 0.2 us
+supply ramp and 13 warm-up cycles, before the low-Vt switches). An earlier run with the older stage deck (1 us ramp, 12 cycles) read -20 to -21 mV of
 common-mode error at the first conversion, and the same gains, settling times and stage errors within 0.01 LSB.
 
 .. list-table::

@@ -88,8 +88,9 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
        ss_cold, 1.7 at ff_hot). The block decks now preset the CMFB and the gate shift with .ic. At the first
        measured conversion of the gain-error block deck the common-mode error was +9.65 mV with the presets
        and -71.3 mV without (tt, schematic). With the presets, zero, one or two warm-up cycles moved no residue
-       by more than 15 uV (tt, extracted core). The stage bench, which starts from its supply ramp, reads -6.9,
-       -6.8 and -10.2 mV at tt, ss_cold and ff_hot after 13 cycles (CI run, see DR15).
+       by more than 15 uV (tt, extracted core). The stage bench, started from a supply ramp with 13 cycles, read
+       -6.9, -6.8 and -10.2 mV at tt, ss_cold and ff_hot (CI run). Preset like the block decks, with three
+       cycles, it reads -5.6, -4.5 and -6.4 mV, every residue within 7 uV of the 13-cycle run's (see DR15).
    * - DR9
      - The model had no weight for each unit, so a unit drawn 10% large moved none of its figures.
      - serious
@@ -102,8 +103,8 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
      - moderate
      - The block deck of DR3, with both points in one run.
      - gainerr, the block deck of DR3 (sampler, core, clkgen, bias) with both points in one run. Its CPU time is
-       tabled with the other benches' in the design notes, section on CI time: 66 runs, 27.5 minutes of the CI
-       run's 76.2 CPU-minutes (28.8 of 86.4 in a second run of the same design).
+       tabled with the other benches' in the design notes, section on CI time: 66 runs, 28.6 minutes of the CI
+       run's 74.1 CPU-minutes.
    * - R1
      - A 5.8 Mohm triode with 0.45 pF of gate is an RC line of 2.6 us. Ninety nanoseconds after a step it still
        draws about three times its final current, so the residue is 1.5 mV from final, and a quasi-static model
@@ -184,11 +185,12 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
      - Fixed and control sinks are the same 4/2 units, and the CMFB's refresh reference vcr comes from a
        replica of one half at a third, finger for finger, ending in a cascoded diode on control sinks.
      - the stage bench's cm_error_mv at every corner, under 5 mV. At the ota_ac operating point the outputs sit
-       within 1 mV of vcm at every corner (schematic, design notes). Open: the stage bench reads -6.9 mV at tt,
-       -6.8 at ss_cold and -10.2 at ff_hot at its first conversion (extracted core, CI run). In an earlier run
-       (-6.7 mV at tt) about -4.8 mV came with the 0.72 V residue of that conversion and the rest was warm-up. Later conversions read
-       -1 to -2 mV. The warm-up is slow because the gate shift pumps its reference tr at start-up (design
-       notes).
+       within 1 mV of vcm at every corner (schematic, design notes). Open: the stage bench reads -5.6 mV at tt,
+       -4.5 at ss_cold and -6.4 at ff_hot at its first conversion (extracted core, CI run), with cmc and the
+       string's gate preset and three warm-up cycles. About -4.8 mV of it comes with the 0.72 V residue of
+       that conversion (the last conversion, also at 0.72 V, read -4.8 mV at tt in an earlier run), and later
+       conversions read -1 to -2 mV. From empty capacitors after a supply ramp the warm-up takes 13 cycles,
+       because the gate shift pumps its reference tr at start-up (design notes).
    * - DR16
      - The fixture held cmc on 1 F, so the CMFB did nothing at 1 MHz, and the phase pins came from an ideal
        source rather than the rippled supply. The 81.7 dB was not the circuit's figure.
@@ -202,8 +204,8 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
      - settling and gainerr waited 6 cycles with no preset charge. At tt the output common mode was -180 mV off
        at cycle 3 and still -5.8 mV at the first measured conversion.
      - moderate
-     - settling, gainerr and dac_timing start in phi1, read vcr and tr from an operating point, preset cmc and
-       the string's gate to them with .ic, and warm up for two cycles.
+     - settling, gainerr, stage and dac_timing start in phi1, read vcr and tr from an operating point, preset
+       cmc and the string's gate to them with .ic, and warm up for one to three cycles.
      - DR8's comparison in the design notes: +9.65 mV of common-mode error at the first measured conversion
        with the presets, against -71.3 mV without (gain-error block deck, tt, schematic).
    * - DR18
@@ -226,7 +228,7 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
        of the top-plate transmission gates (0.85 mV of residue at ff_hot). Lone low-Vt PMOS top-plate
        switches leave under 0.07 mV.
      - rows function_tt and function; ``tests/test_stage_error.py`` (the new ramp gives zero error on an ideal
-       stage). Met on the extracted core (CI run): 0.185 LSB at tt, 0.196 at ss_cold and 0.165 at ff_hot, every
+       stage). Met on the extracted core (CI run): 0.185 LSB at tt, 0.197 at ss_cold and 0.162 at ff_hot, every
        code right.
    * - DR20
      - The comparators' offset had no mismatch run (about 8 mV sigma was an estimate), and at ss_cold the first
@@ -250,9 +252,9 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
        under an explicit largest step (DR26) and save only the nodes they measure. The mismatch bench holds the
        comparators and the ladder alone. No row lost samples or points.
      - the CPU time of the whole run and of each bench, in the design notes, section on CI time. The
-       clean-clone run took 13 min 37 s and 76.2 CPU-minutes, and a second one of the same design 15 min 42 s
-       and 86.4 CPU-minutes, with the extracted core, the comparator mismatch runs, the model, the logic
-       benches and the flow in it.
+       clean-clone run took 12 min 51 s and 74.1 CPU-minutes with the extracted core, the comparator mismatch
+       runs, the model, the logic benches and the flow in it. Before the stage deck was preset, three runs of
+       one design took 76.2, 86.4 and 102.3 CPU-minutes, the last above the cap (design notes).
    * - DR22
      - The followers' sources sit at 0.11 V at 0.5 V out against about 0.06 V for their sinks, so a lower
        output common mode would put the low follower's sink at its edge, worst cold. The CMFB refresh, the
@@ -278,12 +280,12 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
        so holding it at the replica's level measures the intended shift, not the built one. A transient deck
        that warms up for two or three cycles reads R while an unset shift still moves.
      - serious
-     - The string's gate is preset to tr with .ic wherever cmc is preset (settling, gainerr, dac_timing). The
+     - The string's gate is preset to tr with .ic wherever cmc is preset (settling, gainerr, stage, dac_timing). The
        AC benches hold it at tr through 1 GH. The project row gate_shift holds the built shift within
        +-16 mV of tr where the gain-error deck's last conversion ends (one trim code is about 19 mV of
        overdrive).
      - row gate_shift. Met on the extracted core (CI run): -11.9 mV at tt, -9.7 at ss_cold and -14.2 at
-       ff_hot. The stage bench presets neither node and relies on its 13 cycles after the supply ramp.
+       ff_hot.
    * - DR25
      - The first review allotted the amplifier 65 uV and the revised plan 84 uV, which closes only at 43 fF of
        Cp. At Cp = 0.1 pF the sampled term is 101 uV at ff_hot, which leaves 81 uV, and more input-pair current

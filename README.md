@@ -48,8 +48,8 @@ and `signoff/pending` is empty.
 | Differential PSRR at 1 MHz, 20 samples | at least 45 dB | 85.1 dB | ff_hot, sample 2 | extracted core | met |
 | Total power | at most 4 mW | 1.91 mW | tt | extracted core | met |
 | Stage error over a 16-point ramp, tt | at most 0.5 LSB | 0.185 LSB | tt | extracted core | met |
-| Stage error over a 16-point ramp, every corner | at most 0.5 LSB | 0.196 LSB | ss_cold | extracted core | met |
-| Settled residue, model against transistors | at most 1.0 mV | 0.123 mV | tt | model against extracted core | met |
+| Stage error over a 16-point ramp, every corner | at most 0.5 LSB | 0.197 LSB | ss_cold | extracted core | met |
+| Settled residue, model against transistors | at most 1.0 mV | 0.128 mV | tt | model against extracted core | met |
 | SNDR of the model with ideal back-end stages | at least 68 dB (stretch) | 70.2 dB | tt | model | met (stretch) |
 | Failures of the logic's self-checking bench | 0 | 0 | no corners | RTL around an ideal stage model | met |
 | Unknown outputs after reset, Icarus | 0 | 0 | no corners | RTL | met |
@@ -77,9 +77,10 @@ The project's own rows in the same run:
 the extracted core's open-loop gain after trim is at least 83.75 dB (ss_cold, 85 C, 1.71 V) over the 27 points,
 and both planted faults of the core are caught (shorted nets by LVS, uncrossed followers by the gain row). The
 stage's two planted faults are caught too: a DAC unit drawn 1.1 times its size (DNL 1.02 LSB) and a broken
-bubble removal (76 failures of the logic bench). Two clean-clone CI runs of this design on 8 cores, with the same
-figures, took 13 min 37 s and 15 min 42 s of wall time and 76.2 and 86.4 CPU-minutes (user plus sys), under the
-100 CPU-minutes that lets a 2-core machine finish inside CI's 120 minutes.
+bubble removal (76 failures of the logic bench). The clean-clone CI run on 8 cores took 12 min 51 s of wall time and 74.1
+CPU-minutes (71.9 user and 2.2 sys), under the 100 CPU-minutes that lets a 2-core machine finish inside CI's
+120 minutes. Three runs of one earlier design, with the longer stage deck, took 76.2, 86.4 and 102.3 CPU-minutes
+on this machine, so the design notes, section on CI time, keep the spread in view.
 
 ## Building and testing
 

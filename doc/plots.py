@@ -8,12 +8,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from mdac.model import ota_points  # noqa: E402
 from mdac.runlog import BenchOutputError, core_instances, figures, need, read_text  # noqa: E402
+from mdac.settling import record  # noqa: E402
 from mdac.stage_error import conversions  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 HEADER = re.compile(rf"^\*\s*run at (\S+), ({NUMBER}) V, ({NUMBER}) C\s*$")
-POINT = re.compile(rf"^point target=(\S+) gain=(\S+) phase=(\S+) latch=(\S+)\s*$")
 SHARE = re.compile(rf"^share_([a-z_]+)_pct\s*=\s*(\S+)\s*$")
 
 BAND = 0.4e-3
@@ -83,43 +84,11 @@ def core_is_extracted(netlist):
 
 def gain_points(log):
     """(output difference, signed gain in dB) of every ota_ac point line, by output difference."""
-    points = {}
-    for line in log.splitlines():
-        if not line.startswith("point "):
-            continue
-        match = POINT.match(line.strip())
-        if not match:
-            raise RunError(f"garbled point line '{line.strip()}'")
-        target = number(match.group(1), "target")
-        gain = number(match.group(2), "gain")
-        number(match.group(3), "phase")
-        if match.group(4) not in ("0", "1"):
-            raise RunError(f"latch flag '{match.group(4)}' is neither 0 nor 1")
-        if target in points:
-            raise RunError(f"output difference {target} V appears twice")
-        points[target] = gain
+    points = ota_points(log)
     if len(points) < 2:
         raise RunError("fewer than two point lines")
     need(figures(log), "gain_db", "gain_swing_db", source="ota_ac")
-    return np.array(sorted(points.items()))
-
-
-def record(text):
-    """Time and value columns of a wrdata file."""
-    rows = []
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise RunError(f"record line '{line.strip()}' does not have two columns")
-        rows.append([number(field, "record value") for field in fields])
-    if len(rows) < 2:
-        raise RunError("the record holds fewer than two samples")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise RunError("the record's time does not rise")
-    return data[:, 0], data[:, 1]
+    return np.array(sorted((target, gain) for target, (gain, _) in points.items()))
 
 
 def settling_error(time, value, start, final):

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from mdac.runlog import BenchOutputError, figures, need, read_text, records, run_dir, run_post
+from mdac.runlog import BenchOutputError, figures, need, numbered_records, read_text, run_dir, run_post
 
 
 def flip_point(inputs, decisions):
@@ -28,20 +28,24 @@ def flip_point(inputs, decisions):
     return (highest_low + lowest_high) / 2, max(0.0, highest_low - lowest_high)
 
 
-def main():
-    text = read_text(run_dir() / "run.log")
-    expected = int(figures(text).get("decisions", -1))
-    threshold, = need(figures(text), "threshold_v")
-    rows = records(text, "decision", 4)
-    if expected < 2 or len(rows) != expected:
-        raise BenchOutputError(f"{len(rows)} decision records for {expected} decisions")
-    index, inputs, taps, decisions = np.array(rows).T
-    if not np.array_equal(index, np.arange(expected)):
-        raise BenchOutputError("decision records are out of order")
+def offset(text):
+    """The search's flip point against the ladder's taps, the flip point and the contradiction, in V, from the
+    decision lines of a run, checked against the count that it prints."""
+    expected = int(need(figures(text), "decisions", source="the comparator run")[0])
+    if expected < 2:
+        raise BenchOutputError(f"the comparator run printed {expected} decisions, fewer than two")
+    _, inputs, taps, decisions = np.array(numbered_records(text, "decision", 4, expected)).T
     if not np.all(np.isfinite(taps)) or np.ptp(taps) > 1e-3:
         raise BenchOutputError("the tap voltages are missing or moved by more than 1 mV during the search")
     flip, contradiction = flip_point(inputs, decisions)
-    print(f"offset_mv = {(flip - taps.mean()) * 1e3:.3f}")
+    return flip - taps.mean(), flip, contradiction
+
+
+def main():
+    text = read_text(run_dir() / "run.log")
+    threshold, = need(figures(text), "threshold_v")
+    error, flip, contradiction = offset(text)
+    print(f"offset_mv = {error * 1e3:.3f}")
     print(f"threshold_error_mv = {(flip - threshold) * 1e3:.3f}")
     print(f"contradiction_mv = {contradiction * 1e3:.3f}")
 

@@ -1,11 +1,9 @@
 """Logic benches in Icarus: the self-checking testbench around the stage model, and the reset test."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
-from mdac.model import GAIN_TARGETS, THRESHOLDS, write_parameters
+from mdac.model import GAIN_TARGETS, THRESHOLDS, icarus, write_parameters
 from mdac.runlog import BenchOutputError, run_dir, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,25 +32,11 @@ def ideal_parameters():
 
 def simulate(folder, bench, logic=LOGIC):
     """Build and run one testbench in `folder` on the ideal stage; its log."""
-    for tool in ("iverilog", "vvp"):
-        if not shutil.which(tool):
-            raise BenchOutputError(f"{tool} is not installed")
     folder = Path(folder)
     parameters = folder / "parameters.txt"
     write_parameters(parameters, ideal_parameters())
-    program = folder / f"{bench}.vvp"
-    sources = [logic, MODEL, BENCHES / f"{bench}.sv"]
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sources)],
-                           capture_output=True, text=True, timeout=TIMEOUT)
-    if build.returncode != 0 or not program.is_file():
-        raise BenchOutputError(f"iverilog failed on {bench}:\n{build.stdout}{build.stderr}")
-    run = subprocess.run(["vvp", "-n", str(program), f"+model_parameters={parameters}"], cwd=folder,
-                         capture_output=True, text=True, timeout=TIMEOUT)
-    text = run.stdout + run.stderr
-    (folder / f"{bench}.log").write_text(text)
-    if run.returncode != 0 or "FATAL" in text:
-        raise BenchOutputError(f"{bench} stopped with exit status {run.returncode}:\n{text}")
-    return text
+    return icarus(folder, bench, [logic, MODEL, BENCHES / f"{bench}.sv"], [f"+model_parameters={parameters}"],
+                  (TIMEOUT, TIMEOUT))
 
 
 def count(text, name):

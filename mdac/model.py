@@ -16,11 +16,12 @@ from pathlib import Path
 
 import numpy as np
 
-from mdac.comparator_offset import flip_point
+from mdac.comparator_offset import offset
 from mdac.linearity import CODES, coherent_sine, dnl_lsb, full_scale_ramp, output_codes, sndr_db
 from mdac.noise_sum import STAGE_GAIN
+from mdac.runlog import BenchOutputError, figures, need, numbered_records, run_dir, run_post
+from mdac.settling import read_record
 from mdac.stage_error import conversions
-from mdac.runlog import BenchOutputError, figures, need, records, run_dir, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_SOURCES = [ROOT / "model/mdac_model.sv", ROOT / "rtl/mdac_logic.sv", ROOT / "benches/model_tb.sv"]
@@ -37,7 +38,7 @@ SINE_AMPLITUDE = 0.8 * 10 ** (-1 / 20)
 RAMP_SAMPLES = 16 * CODES
 SEED = 1
 
-POINT = re.compile(r"^point target=(\S+) gain=(\S+) phase=(\S+) latch=(\d)\s*$", re.MULTILINE)
+POINT = re.compile(r"^point target=(\S+) gain=(\S+) phase=(\S+) latch=(\S+)\s*$")
 LOOP = re.compile(r"^loop cextra=0 crossing_mhz=(\S+) pm=(\S+)\s*$", re.MULTILINE)
 
 
@@ -236,16 +237,38 @@ def unit_weights(text):
     return values[:, 0] / feedback, values[:, 1] / feedback, parasitic / feedback, feedback
 
 
+def ota_points(text):
+    """Signed gain in dB and latch flag at each output difference of ota_ac's point lines."""
+    points = {}
+    for line in text.splitlines():
+        if not line.startswith("point "):
+            continue
+        match = POINT.match(line.strip())
+        if not match:
+            raise BenchOutputError(f"garbled point line '{line.strip()}'")
+        try:
+            target, gain, phase = (float(match.group(k)) for k in (1, 2, 3))
+        except ValueError as error:
+            raise BenchOutputError(f"garbled point line '{line.strip()}'") from error
+        if not all(math.isfinite(value) for value in (target, gain, phase)):
+            raise BenchOutputError(f"point line '{line.strip()}' holds a value that is not finite")
+        if match.group(4) not in ("0", "1"):
+            raise BenchOutputError(f"latch flag '{match.group(4)}' is neither 0 nor 1")
+        if target in points:
+            raise BenchOutputError(f"output difference {target} V appears twice")
+        points[target] = (gain, match.group(4) == "1")
+    return points
+
+
 def gain_table(text):
     """Signed gain in dB at each output of the AC bench, in output order; a latched point is an error."""
-    points = {}
-    for target, gain, _, latch in POINT.findall(text):
-        if int(latch):
+    points = ota_points(text)
+    for target, (_, latched) in points.items():
+        if latched:
             raise BenchOutputError(f"the core latched at {target} V of output")
-        points[float(target)] = float(gain)
     if sorted(points) != GAIN_TARGETS:
         raise BenchOutputError(f"the AC bench gave outputs {sorted(points)}, not {GAIN_TARGETS}")
-    return [(target, points[target]) for target in GAIN_TARGETS]
+    return [(target, points[target][0]) for target in GAIN_TARGETS]
 
 
 def loop_crossing(text):
@@ -289,18 +312,6 @@ def slew_rate(time, residue, start):
     return 0.6 * abs(span) / (last - first)
 
 
-def read_waveform(path):
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if len(fields) != 2:
-            raise BenchOutputError(f"{path}: '{line}' is not a time and a value")
-        rows.append([float(field) for field in fields])
-    if not rows:
-        raise BenchOutputError(f"{path} is empty")
-    return np.array(rows).T
-
-
 # The model
 
 def write_parameters(path, parameters):
@@ -312,33 +323,38 @@ def write_parameters(path, parameters):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, parameters, stimulus, label):
-    """Conversions of the model: stimulus rows of (input, D or OWN_DECISIONS); returns (code, residue) arrays."""
+def icarus(work, name, sources, arguments, timeouts):
+    """Build `sources` in Icarus as `name` in the folder `work` and run it there with the plusargs in `arguments`,
+    within the (build, run) timeouts in seconds; the run's output, also kept in `name`.log."""
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise BenchOutputError(f"{tool} is not installed")
+    program = work / f"{name}.vvp"
+    build_timeout, run_timeout = timeouts
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sources)],
+                           capture_output=True, text=True, timeout=build_timeout)
+    if build.returncode != 0 or not program.is_file():
+        raise BenchOutputError(f"iverilog failed on {name}:\n{build.stdout}{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=work, capture_output=True, text=True,
+                         timeout=run_timeout)
+    text = run.stdout + run.stderr
+    (work / f"{name}.log").write_text(text)
+    if run.returncode != 0 or "FATAL" in text:
+        raise BenchOutputError(f"{name} stopped with exit status {run.returncode} in {work}:\n{text}")
+    return text
+
+
+def run_model(folder, parameters, stimulus, label):
+    """Conversions of the model: stimulus rows of (input, D or OWN_DECISIONS); returns (code, residue) arrays."""
     work = folder / label
     work.mkdir(parents=True, exist_ok=True)
     write_parameters(work / "parameters.txt", parameters)
     (work / "stimulus.txt").write_text("".join(f"{level:.9e} {int(decisions)}\n" for level, decisions in stimulus))
-    program = work / "model.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, MODEL_SOURCES)],
-                           capture_output=True, text=True, timeout=300)
-    if build.returncode != 0:
-        raise BenchOutputError(f"iverilog failed:\n{build.stdout}{build.stderr}")
-    run = subprocess.run(["vvp", "-n", str(program), f"+model_parameters={work / 'parameters.txt'}",
-                          f"+stimulus={work / 'stimulus.txt'}", f"+results={work / 'results.txt'}"],
-                         capture_output=True, text=True, timeout=1800)
-    (work / "model.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
-        raise BenchOutputError(f"the model failed in {label}:\n{run.stdout}{run.stderr}")
-    rows = records("\n".join("result " + line for line in (work / "results.txt").read_text().splitlines()),
-                   "result", 4)
-    if len(rows) != len(stimulus):
-        raise BenchOutputError(f"the model gave {len(rows)} results for {len(stimulus)} conversions")
-    index, _, code, residue = np.array(rows).T
-    if not np.array_equal(index, np.arange(len(stimulus))):
-        raise BenchOutputError("the model's results are out of order")
+    icarus(work, "model", MODEL_SOURCES, [f"+model_parameters={work / 'parameters.txt'}",
+                                          f"+stimulus={work / 'stimulus.txt'}", f"+results={work / 'results.txt'}"],
+           (300, 1800))
+    results = "".join(f"result {line}\n" for line in (work / "results.txt").read_text().splitlines())
+    _, _, code, residue = np.array(numbered_records(results, "result", 4, len(stimulus))).T
     return code.astype(int), residue
 
 
@@ -387,15 +403,6 @@ def comparator_replacements(index):
     ]
 
 
-def comparator_offset(text):
-    rows = records(text, "decision", 4)
-    if len(rows) < 2:
-        raise BenchOutputError("the comparator run gave too few decisions")
-    _, inputs, taps, decisions = np.array(rows).T
-    flip, _ = flip_point(inputs, decisions)
-    return flip - taps.mean()
-
-
 def static_parameters(corner, jobs):
     """Parameters of the static transfer: weights, references and thresholds, gain over the swing, swing."""
     parameters = {}
@@ -442,7 +449,7 @@ def dynamic_parameters(corner, jobs, with_noise):
 
     text = settling.result()
     start, parameters["common_mode"] = need(figures(text), "step_start_s", "final_common_v")
-    time, residue = read_waveform(corner.folder / "settling/residue.txt")
+    time, residue = read_record(corner.folder / "settling/residue.txt")
     parameters["slew"] = slew_rate(time, residue, start)
 
     if noise is not None:
@@ -450,7 +457,7 @@ def dynamic_parameters(corner, jobs, with_noise):
         parameters["amplifier_noise"] = output_noise / STAGE_GAIN
 
     for k, job in enumerate(offsets):
-        parameters[f"offset{k}"] = comparator_offset(job.result())
+        parameters[f"offset{k}"] = offset(job.result())[0]
     return parameters
 
 

@@ -75,6 +75,16 @@ def records(text, tag, width):
     return rows
 
 
+def numbered_records(text, tag, width, expected):
+    """Records 'TAG index n2 ...' (see `records`), exactly `expected` of them, their indices 0, 1, 2 and on."""
+    rows = records(text, tag, width)
+    if len(rows) != expected:
+        raise BenchOutputError(f"{len(rows)} {tag} lines for {expected}")
+    if [row[0] for row in rows] != list(range(expected)):
+        raise BenchOutputError(f"{tag} lines are out of order")
+    return rows
+
+
 def run_post(main, name):
     """Run a bench's post script, turning a bad bench output into a message and exit status 1."""
     try:

@@ -37,24 +37,31 @@ def settle_time(time, value, start, final, tolerance=TOLERANCE):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
 
 
-def read_record(path):
-    """The two columns (time, value) that ngspice's wrdata writes for one vector."""
-    text = read_text(path)
+def record(text):
+    """The two columns (time, value) that ngspice's wrdata writes for one vector, the time rising."""
     rows = []
     for line in text.splitlines():
         fields = line.split()
         if not fields:
             continue
+        if len(fields) != 2:
+            raise BenchOutputError(f"record line '{line.strip()}' does not have two columns")
         try:
-            rows.append([float(field) for field in fields[:2]])
+            rows.append([float(field) for field in fields])
         except ValueError as error:
             raise BenchOutputError(f"unreadable record line '{line.strip()}'") from error
-        if len(fields) < 2:
-            raise BenchOutputError(f"record line '{line.strip()}' has one column")
     if len(rows) < 2:
-        raise BenchOutputError(f"{path} holds no record")
-    record = np.array(rows)
-    return record[:, 0], record[:, 1]
+        raise BenchOutputError("the record holds fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BenchOutputError("the record holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchOutputError("the record's time does not rise")
+    return data[:, 0], data[:, 1]
+
+
+def read_record(path):
+    return record(read_text(path))
 
 
 def main():

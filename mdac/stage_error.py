@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from mdac.runlog import BenchOutputError, figures, need, read_text, records, run_dir, run_post
+from mdac.runlog import BenchOutputError, figures, need, numbered_records, read_text, run_dir, run_post
 
 FULL_SCALE = 1.6
 BITS = 12
@@ -34,15 +34,12 @@ def error_lsb(vin, code, residue, vref):
 def conversions(text):
     """Rows (index, input, code, residue, reference) of the stage bench's conversion lines, checked against
     the count that it prints."""
-    rows = records(text, "conversion", 5)
     expected = int(need(figures(text), "conversions", source="the stage bench")[0])
-    if expected < 2 or len(rows) != expected:
-        raise BenchOutputError(f"{len(rows)} conversion lines for {expected} conversions")
-    data = np.array(rows)
+    if expected < 2:
+        raise BenchOutputError(f"the stage bench printed {expected} conversions, fewer than two")
+    data = np.array(numbered_records(text, "conversion", 5, expected))
     if not np.all(np.isfinite(data)):
         raise BenchOutputError("a conversion line holds a value that is not finite")
-    if not np.array_equal(data[:, 0], np.arange(expected)):
-        raise BenchOutputError("conversion lines are out of order")
     codes = data[:, 2]
     if np.any((codes < 0) | (codes > 6) | (codes != np.round(codes))):
         raise BenchOutputError("codes must be whole numbers from 0 to 6")

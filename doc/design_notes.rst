@@ -483,7 +483,9 @@ CI time
 
 CI may run on 2 cores within 120 minutes, so the whole ``.ci/run`` must stay under 100 CPU-minutes. The clean-clone
 run of ``.ci/run`` with the extracted core, the model, the logic and its flow took 12 min 51 s of wall time and
-74.1 CPU-minutes (71.9 user and 2.2 sys) on 8 cores. The table gives each bench's time in that run, summed over
+74.1 CPU-minutes (71.9 user and 2.2 sys) on 8 cores, and a later one, after the measurement code's readers were
+merged, 11 min 43 s and 65.5 CPU-minutes (63.4 user and 2.1 sys) with the same figures. The table gives each
+bench's time in the first of the two, summed over
 its runs from the times of each run's files (single-threaded runs, so close to their CPU time), beside one run of
 the bench at tt on the extracted core with the decks as they stood before they were shortened (``signoff sim ...
 --corner tt -j 1``, user time). The sums come to about 80 minutes, above the measured CPU time; a run's file

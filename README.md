@@ -78,7 +78,8 @@ the extracted core's open-loop gain after trim is at least 83.75 dB (ss_cold, 85
 and both planted faults of the core are caught (shorted nets by LVS, uncrossed followers by the gain row). The
 stage's two planted faults are caught too: a DAC unit drawn 1.1 times its size (DNL 1.02 LSB) and a broken
 bubble removal (76 failures of the logic bench). The clean-clone CI run on 8 cores took 12 min 51 s of wall time and 74.1
-CPU-minutes (71.9 user and 2.2 sys), under the 100 CPU-minutes that lets a 2-core machine finish inside CI's
+CPU-minutes (71.9 user and 2.2 sys), and a later one, after the measurement code's readers were merged, 11 min
+43 s and 65.5 CPU-minutes with the same figures, under the 100 CPU-minutes that lets a 2-core machine finish inside CI's
 120 minutes. Three runs of one earlier design, with the longer stage deck, took 76.2, 86.4 and 102.3 CPU-minutes
 on this machine, so the design notes, section on CI time, keep the spread in view.
 

@@ -8,9 +8,18 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/mdac_cosim.so
 STAGE_RUN := build/signoff/mdac.sim.stage/spec/stage/tt
 
-.PHONY: all logic stage trim flow test once crossings clean
+.PHONY: all logic stage trim flow test once crossings clean python-packages
 
-all: logic stage
+all: logic layout stage
+
+# Python packages of the measurement code and the tests, installed once per checkout
+PYTHON_STAMP := build/python-packages.stamp
+python-packages: $(PYTHON_STAMP)
+
+$(PYTHON_STAMP): requirements.txt
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p $(dir $@)
+	touch $@
 
 # Logic for d_cosim
 logic: $(COSIM_LIB)
@@ -25,33 +34,34 @@ $(COSIM_LIB): $(LOGIC_RTL)
 	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- -j 2 --top-module mdac_cosim $(abspath $(LOGIC_RTL))
 	mv $(COSIM_DIR)/.so $@
 
-# Drawn core and its picture
+# Drawn blocks and their pictures, one klayout.db script each on layout/primitives.py
 PYTHON_EXE ?= python3
+DRAWN := core
 CORE_GDS := build/layout/core.gds
 
-# The script takes a second, so it runs every time: a patched copy must never keep a stale GDS.
+# The scripts take seconds, so they run every time: a patched copy must never keep a stale GDS.
 .PHONY: layout layout-picture
 layout:
-	mkdir -p $(dir $(CORE_GDS))
-	$(PYTHON_EXE) layout/core.py $(CORE_GDS)
+	mkdir -p build/layout
+	for block in $(DRAWN); do $(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds || exit 1; done
 
 layout-picture: layout
-	$(PYTHON_EXE) layout/render.py $(CORE_GDS) doc/core_layout.png 500
+	for block in $(DRAWN); do $(PYTHON_EXE) layout/render.py build/layout/$$block.gds doc/$${block}_layout.png 500 || exit 1; done
 
 # Datasheet plots, drawn from the tt runs that these leave under build/signoff:
 #   signoff sim signoff/mdac.toml ota_ac --corner tt -j 2   (and settling, noise, stage, each -j 1)
 # The script stops without drawing when a run is missing. It needs doc/requirements.txt.
 .PHONY: plots
-plots:
+plots: python-packages
 	python3 doc/plots.py
 
 # Whole stage at tt: one line a conversion (index, input, code, residue, Vref at the pins)
-stage: logic
+stage: python-packages logic layout
 	signoff sim signoff/mdac.toml stage --corner tt
 	grep '^conversion ' $(STAGE_RUN)/run.log
 
 # Trim table for the three process corners
-trim:
+trim: python-packages layout
 	python3 -m mdac.trim write
 
 # Logic through the stock OpenROAD flow, timed at the slow and fast corners
@@ -59,17 +69,17 @@ flow:
 	bash flow/run.sh build/flow
 
 # Runs kept in the design notes, outside CI
-once: logic
+once: logic layout
 	signoff sim benches/once.toml dac_timing --corner tt
 
 # Single runs at the crossings of process, supply, temperature and passives, outside CI
 CROSSING_BENCHES := ota_ac settling stage stage_overrange trim_sweep
-crossings: logic layout
+crossings: python-packages logic layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j 3 --out build/signoff/crossings
 	grep '^conversion ' build/signoff/crossings/spec/stage_overrange/*/run.log
 
 # What CI runs: the measurement code's tests, then sign-off, whole
-test: logic layout
+test: python-packages logic layout
 	python3 -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -13,9 +13,10 @@ xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26
 xcsp outp cmc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsn outn cmc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* refresh capacitors, charged to vcm - vcr in phi1 and shared in phi2
-xcrp rtp rbp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcrn rtn rbn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* refresh capacitors, charged to vcm - vcr in phi1 and shared in phi2. At 200 fF the loop keeps about
+* 0.3 of its error a cycle, against 0.58 at 50 fF, which took 11 to 12 cycles to start up
+xcrp rtp rbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcrn rtn rbn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xs1 rtp vcm phi1 phi1b vdd vss cmfb_switch
 xs2 rbp vcr phi1 phi1b vdd vss cmfb_switch
 xs3 rtp outp phi2 phi2b vdd vss cmfb_switch

@@ -35,8 +35,8 @@ CMFB_PSWITCH = dict(w=0.84, l=0.35)
 
 # MIM capacitors below the rows, left to right: top plate, bottom plate, w and l in um.
 # Neighbours on one bottom net share a plate.
-MIMS = [("rtp", "rbp", 5, 5), ("stp", "sbp", 7.07, 7.07), ("outp", "cmc", 5, 5), ("outp", "outn", 18.7, 18.7),
-        ("outn", "cmc", 5, 5), ("stn", "sbn", 7.07, 7.07), ("rtn", "rbn", 5, 5)]
+MIMS = [("rtp", "rbp", 10, 10), ("stp", "sbp", 7.07, 7.07), ("outp", "cmc", 5, 5), ("outp", "outn", 18.7, 18.7),
+        ("outn", "cmc", 5, 5), ("stn", "sbn", 7.07, 7.07), ("rtn", "rbn", 10, 10)]
 # The load in the middle takes its top plate's trunk left and its bottom plate's right of the centre,
 # so outp and outn land at mirrored places outside the summing nodes and supplies.
 LOAD_OFFSET = 4000

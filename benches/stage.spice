@@ -17,8 +17,8 @@ Stage transient: CMFB and gate shift preset, 3 warm-up cycles, then a 16-point i
 * CMFB and gate-shift preset. In phi1 the outputs sit at vcm and the refresh capacitors hold
 * vcm - vcr and vcm - tr, so the sense side settles where cmc equals vcr and tg equals tr. Those
 * levels move with the corner, so .control reads them from an operating point and sets them here
-* before the transient. Started from empty capacitors after a supply ramp, the stage needed 13
-* cycles, because the gate shift pumps tr at start-up (design notes).
+* before the transient. Start-up from empty capacitors after a supply ramp has its own bench and
+* row (startup).
 .param cmc_level=0 tg_level=0
 .ic v(xdut.cmc)={cmc_level} v(xdut.tg)={tg_level}
 

@@ -151,10 +151,10 @@ Every figure in this sheet was simulated with the stage driven as below.
    * - load
      - the next stage, 0.6 pF of MIM a side behind a transmission gate that tracks in phi2
    * - start-up
-     - 13 clock cycles after a 0.2 us supply ramp before the first conversion is used, for the SC CMFB and
-       the gate shift to settle from empty capacitors; the output common mode was then 6.9 mV below vcm at tt
-       (the stage deck of that form, extracted core). The benches preset both from an operating point and use
-       the fourth conversion, where it is 5.6 mV below vcm at tt (stage bench).
+     - from a 1 us supply ramp with every capacitor empty and no preset, the output common mode stays within
+       5 mV and the residue within 0.5 LSB of their settled values from the seventh clock cycle after the
+       ramp at every corner (startup bench, extracted core). The other transient benches preset the CMFB and
+       the gate shift from an operating point to save time.
 
 The process corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot
 (ff, 1.89 V, 85 C, resistors and capacitors low). A row that names supply and temperature points is run at

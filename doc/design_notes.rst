@@ -286,8 +286,10 @@ Benches
        that the outputs' common mode put on them in phi2. While the common mode is still high after the ramp, tr
        climbs from 0.35 V to 1.5 V over four cycles, the string's gate follows it in phi2, and the lower R
        strengthens the positive feedback. The common mode reaches the rail before the CMFB pulls it back.
-     - Not fixed in the core yet: a stiffer tr (a wider diode or a follower) would end the excursion but moves the
-       string's overdrive and so every trim code. A supply ramp of 0.2 us and 13 warm-up cycles left -6.7 mV at tt,
+     - Fixed later with larger refresh capacitors in the CMFB (section on start-up), where a trial with tr held
+       stiff showed that tr does not set the start-up. Before that, a stiffer tr (a wider diode or a follower)
+       was thought to end the excursion, but it would move the string's overdrive and so every trim code.
+       A supply ramp of 0.2 us and 13 warm-up cycles left -6.7 mV at tt,
        -5.8 mV at ss_cold and -8.8 mV at ff_hot (stage, extracted core), against the 5 mV aimed for, and -6.9,
        -6.8 and -10.2 mV in the clean-clone CI run after the low-Vt switches went in. About -4.8 mV of
        that is how the common mode moves with a 0.72 V residue (the last conversion reads -4.8 mV at tt), and later
@@ -1014,3 +1016,261 @@ steeper cascode (L = 2) makes it worse, as recorded above.
 
 The edges and codes above are the schematic's before the N cascodes were lengthened. With the longer N cascodes
 the rule, run on the extracted core, chose 17, 20 and 15 (tt, ss, ff), so the string is 56 units at tt.
+
+Start-up
+--------
+
+Every transient bench but one presets cmc and the string's gate, so none of them shows how the stage comes up
+from power-on. The start-up bench (``benches/startup.spice``) does. It holds the sampler, the core, the clock
+generator and the bias with the selects at D = 0, the fixture of the gain-error deck, and ramps the supply,
+references, vcm, clock, trim pins and bias current together from zero over 1 us. The operating point at time
+zero is all zero, so every capacitor starts empty and nothing is preset. After the ramp it runs 16 conversions,
+10 mV and 175 mV of input in turn (40 mV and 0.70 V of residue), and prints for each cycle the input, the
+residue, the output common mode and the levels of tr, tg and cmc, read at the gain-error deck's instants.
+
+``mdac/startup.py`` takes each input's settled residue and common mode as the mean of its conversions among the
+last four cycles, since the CMFB's settled error is not zero and depends on the residue (about -4.5 mV at 0.70 V
+and -0.4 mV at 40 mV at tt before the fix below). It prints ``startup_cycles``, the first cycle after the ramp
+from which every conversion keeps its common mode within 5 mV and its residue within 0.5 LSB (0.78 mV at the
+residue) of those values. A run that has not settled by its last four cycles reads 17. The project row
+startup_cycles allows at most 10 at every corner.
+
+We checked first that the fixture shows what the whole stage shows. A run of the whole stage (comparators, ladder
+and logic in d_cosim, inputs of 10 mV at D = 0 and 775 mV at D = +3) from the same ramp, with the reference as
+built, gave a common mode of +890, -82, -347 and -238 mV at its first four conversions against +890, -83, -346
+and -238 mV in the fixture, and 11 cycles in both (tt, extracted core). The whole stage took 240 s of CPU
+time for 5 us and the fixture 69 s for 4.2 us.
+
+What holds start-up back
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench read 11 cycles at tt, 11 at ss_cold and 12 at ff_hot with the core as it was (extracted core),
+above the row. The first guess was the gate shift's reference tr, a 0.42/3.5 diode fed by a PMOS source, which
+the shift capacitors pump while the outputs' common mode is high, and the run does show that: tr reads
+1.745 V at the first conversion against its settled 1.512 V at tt (1.875 against 1.558 V at ff_hot), and is
+back within 3 mV by the third. It is not what sets the count, however. With tr held by an ideal source at its
+settled level through 10 ohm, ramped with the supply (a trial deck, not kept), the count stayed at 11 at tt and
+12 at ff_hot, and the common mode followed the same path within 5 mV at every conversion.
+
+What sets the count is the SC CMFB's speed. In the first amplify phase after the ramp the outputs run to the
+rail together (+0.89 V of common mode at tt), with cmc at 0.45 V against its settled 0.72 V at the end of the
+ramp. tg follows the outputs through the shift to about 2 V, which is the shift doing its job and not the
+reference moving. The loop overcorrects to -0.35 V by the third cycle, and with 50 fF refresh capacitors it
+keeps about 0.58 of its error from one cycle to the next, so it needs eight more cycles to come within 5 mV.
+The residues are within 0.5 LSB from the fifth cycle on, so the common mode alone sets the count. An earlier
+stage run in which cmc and tg were held until the ramp ended still sent the outputs to the rail (see the
+section on benches), so the first excursion itself was not removed here, only the recovery from it.
+
+Fix: refresh capacitors of 200 fF (10 x 10 um MIM) in place of 50 fF, in ``ip/cmfb.spice`` and in the drawn
+core. The loop now keeps about 0.3 of its error a cycle. On the schematic the change gave 7 cycles at each
+corner, and the extracted core gave the same. The first amplify phase still sends the outputs to the rail, but
+the loop recovers from about -0.7 V by the sixth or seventh cycle. A stiffer reference was not built: it would
+move the string's overdrive and so every trim code, for no gain in start-up. The core grew from 94.3 to 94.8 um
+in width, and ``signoff run -j 1 signoff/core.toml`` passed (DRC, LVS, its gain row and both its faults).
+
+Start-up figures (``signoff sim signoff/mdac.toml startup --corner C -j 1``, extracted core, the other blocks as
+schematics). The settled common modes are those of the 0.70 V and the 40 mV residue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 28 28
+
+   * - Corner
+     - cycles, 50 fF
+     - cycles, 200 fF
+     - settled common mode, 50 fF
+     - settled common mode, 200 fF
+   * - tt
+     - 11
+     - 7
+     - -4.5 and -0.4 mV
+     - -2.6 and -0.6 mV
+   * - ss_cold
+     - 11
+     - 7
+     - -3.9 and -0.1 mV
+     - -2.1 and -0.4 mV
+   * - ff_hot
+     - 12
+     - 7
+     - -5.6 and -1.3 mV
+     - -3.2 and -1.2 mV
+
+Common mode at the first eight conversions after the ramp, in mV (same runs):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10 10
+
+   * - Run
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - tt, 50 fF
+     - +890
+     - -83
+     - -346
+     - -238
+     - -143
+     - -82
+     - -50
+     - -26
+   * - tt, 200 fF
+     - +888
+     - -696
+     - -444
+     - -192
+     - -56
+     - -15
+     - -6
+     - -2
+   * - ff_hot, 50 fF
+     - +901
+     - -561
+     - -399
+     - -319
+     - -195
+     - -116
+     - -70
+     - -39
+   * - ff_hot, 200 fF
+     - +838
+     - -741
+     - -474
+     - -237
+     - -70
+     - -19
+     - -8
+     - -2
+
+The planted fault ``small_refresh_capacitors`` puts the refresh capacitors back at 50 fF in the schematic and
+the drawing alike, so LVS still matches and only the start-up row sees it. A fault that restores the pumped
+reference is not planted, because the reference was not changed and holding it stiff did not move the row.
+
+Rows that the larger refresh capacitors can move, run one bench at one corner at a time after the change
+(``signoff sim signoff/mdac.toml BENCH --corner C -j 2``, extracted core, other blocks as schematics), beside
+the clean-clone CI run before it. The trim rule (``make trim``) chose 17, 20 and 15 again, so the table did not
+change. Every row is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 15 15 15 27
+
+   * - Row (worst point of the corner)
+     - tt
+     - ss_cold
+     - ff_hot
+     - CI run before
+   * - gain
+     - 84.49 dB
+     - 83.75 dB
+     - 85.09 dB
+     - 83.75 dB at ss_cold
+   * - gain_swing
+     - 76.59 dB
+     - 75.53 dB
+     - 77.49 dB
+     - 75.53 dB at ss_cold
+   * - phase_margin
+     - 68.2 deg
+     - 71.9 deg
+     - 65.1 deg
+     - 63.3 deg at ff_hot
+   * - cm_phase_margin
+     - 80.2 deg
+     - 83.8 deg
+     - 79.2 deg
+     - 84.1 deg
+   * - settling
+     - 50.7 ns
+     - 53.8 ns
+     - 48.9 ns
+     - 56.3, 55.4 and 56.5 ns (85 C)
+   * - gain_error, mean and three sigma
+     - +0.010% and 0.078%
+     - -0.001% and 0.087%
+     - +0.013% and 0.075%
+     - +0.010% and 0.079%, -0.001% and 0.089%, +0.013% and 0.075%
+   * - gain_error, worst
+     - +0.088%
+     - -0.088%
+     - +0.087%
+     - +0.089%, -0.090%, +0.088%
+   * - gain_error_hot
+     - -0.037%
+     - -0.043%
+     - -0.031%
+     - -0.036%, -0.043%, -0.028%
+   * - gate_shift
+     - -10.0 mV
+     - -7.9 mV
+     - -12.1 mV
+     - -11.9, -9.7 and -14.2 mV
+   * - noise
+     - 115.6 uV
+     - 108.7 uV
+     - 123.7 uV
+     - 116.3, 109.1 and 124.6 uV
+   * - psrr, 20 samples
+     - 85.5 dB
+     - 84.6 dB
+     - 85.4 dB
+     - 85.1 dB at ff_hot
+   * - function (stage)
+     - 0.184 LSB
+     - 0.194 LSB
+     - 0.162 LSB
+     - 0.185 LSB at tt, 0.197 at ss_cold
+   * - power (stage)
+     - 1.91 mW
+     - 1.77 mW
+     - 2.07 mW
+     - 1.91 mW at tt
+
+The means of the gain error did not move by more than 0.001%. The common-mode loop's phase margin fell by
+about 4 degrees and the differential one rose by about 2 degrees. The worst settling time of each corner fell by
+1.6 to 7.6 ns, while tt at 0 C rose from 45.8 to 47.8 ns. The stage deck's first conversion, still preset,
+now reads -2.8, -1.6 and -3.9 mV of common-mode error at tt, ss_cold and ff_hot, against -5.6, -4.5 and
+-6.4 mV, so it is within the 5 mV aimed for at every corner.
+
+CPU time of the start-up bench, user and sys of the whole ``signoff sim`` command at one corner (extraction of
+the core included):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - startup, 200 fF
+     - 75.7 s
+     - 73.3 s
+     - 73.3 s
+   * - startup, 50 fF (also the fault's run)
+     - 68.9 s
+     - 72.5 s
+     - 78.2 s
+
+The row and its fault add about 7.5 CPU-minutes to CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first cut of the start-up deck, the whole stage over 5 us, printed its twentieth cycle with the
+       nineteenth's values, and signoff voided the run.
+     - The twentieth cycle's phi2 ends after 5 us, so its measure found nothing and kept its old value.
+     - The deck stops 20 ns after the last phi2 that it reads.
+   * - The start-up took 11 to 12 cycles, against the 10 of the row.
+     - The SC CMFB's 50 fF refresh capacitors, not the gate shift's reference (see above).
+     - Refresh capacitors of 200 fF, which give 7 cycles at every corner.

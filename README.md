@@ -71,13 +71,16 @@ The project's own rows in the same run:
 | Ladder current | at most 20 uA | 13.0 uA | ff_hot | met |
 | DAC break-before-make | no overlap | none | every corner | met |
 | Trim table against the trim rule | no difference | none | every corner | met |
+| Start-up cycles after a 1 us supply ramp, no preset | at most 10 | 7 | every corner (signoff sim of startup, after the CI run) | met |
 | DNL of the model with the sampler's unit weights | +-0.5 LSB | 0.137 LSB | tt | met |
 
 `signoff run signoff/core.toml` signs the drawn core off on its own: DRC (KLayout and Magic) and LVS are clean,
 the extracted core's open-loop gain after trim is at least 83.75 dB (ss_cold, 85 C, 1.71 V) over the 27 points,
 and both planted faults of the core are caught (shorted nets by LVS, uncrossed followers by the gain row). The
 stage's two planted faults are caught too: a DAC unit drawn 1.1 times its size (DNL 1.02 LSB) and a broken
-bubble removal (76 failures of the logic bench). The clean-clone CI run on 8 cores took 12 min 51 s of wall time and 74.1
+bubble removal (76 failures of the logic bench). The start-up row's planted fault, the CMFB's refresh
+capacitors back at 50 fF in the schematic and the drawing, reads 11, 11 and 12 cycles at tt, ss_cold and ff_hot
+(signoff sim of startup on the extracted core, outside CI). The clean-clone CI run on 8 cores took 12 min 51 s of wall time and 74.1
 CPU-minutes (71.9 user and 2.2 sys), and a later one, after the measurement code's readers were merged, 11 min
 43 s and 65.5 CPU-minutes with the same figures, under the 100 CPU-minutes that lets a 2-core machine finish inside CI's
 120 minutes. Three runs of one earlier design, with the longer stage deck, took 76.2, 86.4 and 102.3 CPU-minutes

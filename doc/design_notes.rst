@@ -1050,7 +1050,8 @@ the shift capacitors pump while the outputs' common mode is high, and the run do
 1.745 V at the first conversion against its settled 1.512 V at tt (1.875 against 1.558 V at ff_hot), and is
 back within 3 mV by the third. It is not what sets the count, however. With tr held by an ideal source at its
 settled level through 10 ohm, ramped with the supply (a trial deck, not kept), the count stayed at 11 at tt and
-12 at ff_hot, and the common mode followed the same path within 5 mV at every conversion.
+12 at ff_hot, and the common mode followed the same path within 10 mV at every conversion and within
+5 mV from the third on.
 
 What sets the count is the SC CMFB's speed. In the first amplify phase after the ramp the outputs run to the
 rail together (+0.89 V of common mode at tt), with cmc at 0.45 V against its settled 0.72 V at the end of the

@@ -96,16 +96,16 @@ line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failin
 
 | Command | What it does |
 |---|---|
-| `python3 -m pip install -r requirements.txt` | installs the Python packages that the measurement code and the tests need (NumPy and pytest), as `.ci/run` does. Run it first on a fresh machine. |
-| `make` | builds the logic's d_cosim library and runs the whole stage at tt, printing each conversion's input, code, residue and reference |
-| `make test` | the test command: builds the logic and the core's GDS, runs pytest on the measurement code and the logic, then `signoff run` on `signoff/core.toml` (the drawn core) and on `signoff/mdac.toml` |
+| `make` | the main command: installs the Python packages that the measurement code and the tests need (NumPy and pytest, from `requirements.txt`, once a checkout), builds the logic's d_cosim library and the GDS of every drawn block, and runs the whole stage at tt, printing each conversion's input, code, residue and reference |
+| `make test` | the test command: the same set-up, then pytest on the measurement code and the logic, then `signoff run` on the configuration of each drawn block and on `signoff/mdac.toml` |
 | `make trim` | reruns the trim rule at the three process corners and rewrites `benches/trim_codes.spice` |
 | `make flow` | takes the decision logic through the stock OpenROAD flow on sky130hd into `build/flow` and prints its worst setup and hold slack over the slow and fast corners and its routing and antenna violations, as the sign-off bench `flow` does |
 | `make once` | runs kept in the design notes and not in CI (DAC select timing) |
 | `make crossings` | single runs at the crossings of process, supply, temperature and passives, kept in the design notes and not in CI |
 | `make plots` | draws the datasheet's plots into `doc/` from the tt runs of `signoff sim signoff/mdac.toml BENCH --corner tt` for ota_ac, settling, noise and stage, which must be made first. It needs matplotlib (`python3 -m pip install -r doc/requirements.txt`), which CI does not install. |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make test`.
+CI runs `.ci/run`, which checks for the tools above and then runs `make` and `make test`, in that order, so a
+prerequisite that the main command misses fails CI.
 
 ## Files
 

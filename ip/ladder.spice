@@ -23,10 +23,10 @@ xs16 s15 vrefp vss sky130_fd_pr__res_high_po_0p69 l=8
 * Tap decoupling, about 1 pF each. Each tap feeds two comparator gates, and
 * without these their kickback swung the middle tap by 389 mV during a
 * decision (comparator_tb, tt).
-xc1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc2 r2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc3 r3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc4 r4 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc5 r5 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc6 r6 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xc2 r2 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xc3 r3 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xc4 r4 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xc5 r5 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xc6 r6 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 .ends ladder

@@ -44,7 +44,14 @@ xbdp2 l_dp2 vss vss vdd vdd dp2 sky130_fd_sc_hd__buf_2
 xbdp1 l_dp1 vss vss vdd vdd dp1 sky130_fd_sc_hd__buf_2
 xbdp0 l_dp0 vss vss vdd vdd dp0 sky130_fd_sc_hd__buf_2
 
-* Estimated wire loads of the select and code routes
+* Estimated wire loads of the routes between cells: the decisions (each with a logic input),
+* the selects and the code
+cwq0 q0 vss 10f
+cwq1 q1 vss 10f
+cwq2 q2 vss 10f
+cwq3 q3 vss 10f
+cwq4 q4 vss 10f
+cwq5 q5 vss 10f
 cwdp2 dp2 vss 10f
 cwdp1 dp1 vss 10f
 cwdp0 dp0 vss 10f

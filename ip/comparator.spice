@@ -22,7 +22,8 @@ xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * W=3 L=0.5 was sized for 8 mV of offset sigma at the outer thresholds, where
 * the low side barely conducts. The mismatch run (comparator_offset) gives
 * about 16 mV there, most of it from the latch pair below, as doubling these
-* widths barely moved it.
+* widths barely moved it. Each device is two fingers of 1.5 um, as drawn, so
+* that the drains can alternate left, right, left, right on one diffusion.
 xinp1 left inp tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xinp2 left inp tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xrefn1 left refn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58

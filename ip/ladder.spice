@@ -20,9 +20,11 @@ xs14 r6 s14 vss sky130_fd_pr__res_high_po_0p69 l=8
 xs15 s14 s15 vss sky130_fd_pr__res_high_po_0p69 l=8
 xs16 s15 vrefp vss sky130_fd_pr__res_high_po_0p69 l=8
 
-* Tap decoupling, about 1 pF each. Each tap feeds two comparator gates, and
+* Tap decoupling, about 2 pF each. Each tap feeds two comparator gates, and
 * without these their kickback swung the middle tap by 389 mV during a
-* decision (comparator_tb, tt).
+* decision (comparator_tb, tt). The drawn comparator decides more slowly than
+* its schematic, so the kick on the taps weighs longer, and with 1 pF it pulled
+* the +0.5 V threshold 9 mV inwards (comparator_offset, tt, no mismatch).
 xc1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xc2 r2 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xc3 r3 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31

@@ -84,6 +84,8 @@ test: python-packages logic layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run -j 1 signoff/core.toml
+	signoff run -j 1 signoff/comparator.toml
+	signoff run -j 1 signoff/ladder.toml
 	signoff run signoff/mdac.toml
 
 clean:

@@ -95,7 +95,7 @@ line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failin
 |---|---|
 | `python3 -m pip install -r requirements.txt` | installs the Python packages that the measurement code and the tests need (NumPy and pytest), as `.ci/run` does. Run it first on a fresh machine. |
 | `make` | builds the logic's d_cosim library and runs the whole stage at tt, printing each conversion's input, code, residue and reference |
-| `make test` | the test command: builds the logic and the core's GDS, runs pytest on the measurement code and the logic, then `signoff run` on `signoff/core.toml` (the drawn core) and on `signoff/mdac.toml` |
+| `make test` | the test command: builds the logic and the drawn blocks' GDS, runs pytest on the measurement code and the logic, then `signoff run` on `signoff/core.toml`, `signoff/comparator.toml` and `signoff/ladder.toml` (the drawn blocks) and on `signoff/mdac.toml` |
 | `make trim` | reruns the trim rule at the three process corners and rewrites `benches/trim_codes.spice` |
 | `make flow` | takes the decision logic through the stock OpenROAD flow on sky130hd into `build/flow` and prints its worst setup and hold slack over the slow and fast corners and its routing and antenna violations, as the sign-off bench `flow` does |
 | `make once` | runs kept in the design notes and not in CI (DAC select timing) |
@@ -115,6 +115,6 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 | `model/` | the stage's real-number SystemVerilog model |
 | `mdac/` | measurement code (residue rebuild, settling time, gain error, noise sum, comparator offset, SNDR and DNL), the trim rule, and the command benches `model`, `linearity` and `logic` |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `layout/` | the core's drawing script (klayout.db) and its picture's renderer; `doc/core_layout.png` is the picture |
+| `layout/` | the drawing scripts (klayout.db) of the core, the comparator and the ladder on a shared module of primitives, and the pictures' renderer; `doc/BLOCK_layout.png` are the pictures |
 | `doc/datasheet.rst` | the datasheet, with its plots beside it; `doc/plots.py` draws them (`make plots`) |
-| `signoff/` | the locked limits, the sign-off configurations of the stage and of the drawn core, and the pending list |
+| `signoff/` | the locked limits, the sign-off configurations of the stage and of each drawn block, and the pending list |

@@ -1014,3 +1014,225 @@ steeper cascode (L = 2) makes it worse, as recorded above.
 
 The edges and codes above are the schematic's before the N cascodes were lengthened. With the longer N cascodes
 the rule, run on the extracted core, chose 17, 20 and 15 (tt, ss, ff), so the string is 56 units at tt.
+
+Drawn comparator and ladder
+---------------------------
+
+Both blocks are drawn by short klayout.db scripts on the core's primitives (``layout/comparator.py`` and
+``layout/ladder.py``), and every bench that holds them simulates their extracted netlists (capacitance only), in
+the stage's configuration and in the crossings. Each is signed off on its own by ``signoff/comparator.toml`` and
+``signoff/ladder.toml``: KLayout and Magic DRC, LVS, and one row at every corner (the six comparators' decisions
+at 5 mV, and the ladder's current).
+
+The comparator is drawn as two mirrored halves about its centre line, one row for each group of devices: the
+output latch's nfets and pfets, the resets, the cross-coupled pfets and nfets, the input pairs, and the kickback
+dummies with the tail. The drivers of the kickback net and the tail's reset sit in a last row, so that the nets
+which swing at the strobe pass nowhere near the latch. The two input pairs share one diffusion, and their drains
+alternate left, right, left, right, with a shorted dummy at each end. Each input device is two fingers of 1.5 um,
+written so in the schematic too. A net with devices in both halves (the latch's gates, the drains and the inputs)
+takes a second name in the far half, so every strap stays in its own half and is the exact mirror of its
+partner's. A short met4 bridge joins the two names. The latch's four nodes get the trunks nearest the centre,
+which keeps their straps short.
+
+The ladder's sixteen res_high_po_0p69 segments (l = 8 um) stand side by side at a pitch of 1.17 um, with a
+dummy segment tied to vss at each end and a substrate ring around them. The series connection alternates
+between the top and the bottom heads, so vrefn and vrefp leave at the bottom of the two end segments and the six
+taps all leave at the top, at places mirrored about the centre. Each tap climbs on met2 to its own met3 track
+and runs out to its decoupling capacitor. The capacitors stand in a row above the ladder on one vss bottom plate,
+r1 to r6 from left to right, and the outer taps take the lower tracks, so no track crosses another tap.
+
+Matching in the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator's thresholds are very sensitive to the capacitance of its four internal nodes. On the schematic,
+1 fF more on left moved the +0.5 V threshold by 57 mV and 1 fF on outl by 39 mV (comparator_offset, tt, no
+mismatch). So a layout that looks symmetric is not enough, and the two halves have to be exact mirrors in their
+wiring too. Note that a capacitance-only extraction shows no gradient, so the drains alternate for the chip's
+sake, while the mirrored wiring is what the simulations see.
+
+The first drawing missed the comparator_decisions row. Each attempt below was judged by the +0.5 V threshold's
+offset without mismatch (comparator_offset, tt, extracted), where the schematic reads -1.2 mV (-1.8 mV with
+the input devices split in two fingers), and by comparator_tb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Drawing
+     - Result
+     - Cause
+   * - Input pairs common-centroid, one trunk each for the strobe, the tail and the kickback net, the kickback
+       drivers in the middle of the output latch's rows
+     - 3 wrong decisions at tt (comparator_tb)
+     - Partner straps that overlap take two tracks, one nearer the diffusion than the other, and the strobe
+       and kickback nets ran beside one output only.
+   * - The kickback drivers in a row of their own at the bottom, two trunks for each net that both halves use
+     - -50.2 mV, left 9.8 fF against right 10.5 fF and outl 15.7 against outr 15.3 fF of wiring
+     - Two-track partner straps.
+   * - li plates that brought each pair's totals within 0.08 fF
+     - -25.8 mV
+     - Equal totals are not enough, as the couplings to switching nets still differ.
+   * - Every strap confined to its half, with bridged names, bridges beside the far-half straps
+     - -27.8 mV
+     - The input bridges crossed the drains' straps.
+   * - The same, with the bridges at the top and bottom edges
+     - -35.4 mV
+     - The longer trunks ran beside each other, and the inputs coupled 4 to 7 fF to the drains.
+   * - Bridged names for the latch nodes only, bridges beside their straps
+     - -11.4 mV
+     - With every coupling made symmetric by hand in the netlist the figure was still -11.7 mV, so the rest
+       came from the added load and not from any imbalance.
+   * - Latch nodes' trunks nearest the centre
+     - -9.2 mV, wiring of 9.3 fF (left, right) and 11.5 fF (outl, outr), each pair equal within 0.01 fF.
+       Removing only these nodes' wiring from the netlist gave -0.6 mV.
+     - The heavier nodes let the kick on the ladder taps act for longer. With the taps held by 1 nF the
+       same netlist read +10.6 mV, and the schematic +16.7 mV.
+   * - Kickback dummies of 4 and 5 um in place of 3 um
+     - -12.4 and -12.9 mV
+     - Not the kickback dummies' charge.
+   * - Tap capacitors of 1.5 pF (27 um) in place of 1 pF
+     - -1.5 mV, but 2 wrong decisions at the -0.5 V and -0.3 V thresholds at tt
+     - A remaining imbalance of about +2 mV in the input gates' wiring, which adds at one sign of threshold
+       and subtracts at the other.
+   * - Bridged names for the input gates too, and tap capacitors of 2 pF (31 um)
+     - every decision right at the three corners (comparator_tb), worst offset of 20 samples 25.9 mV
+     - Kept.
+
+The tap capacitors are part of the ladder, so the fix costs the ladder area (201 x 57 um) and nothing in the
+comparator. A stronger tail (W = 8) and a wider latch (W = 3) were tried for speed only. They moved the 5 mV
+delay at ss_cold from 2.37 ns to 2.0 and 2.13 ns, and the wider tail lost one decision, so neither was kept.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before: the schematics of the comparator (one finger of 3 um per input device) and of the ladder (1 pF taps).
+After: the extracted comparator and ladder, with 2 pF taps, and 10 fF of estimated load on each decision route
+of the stage. Both sets come from ``signoff sim signoff/mdac.toml BENCH --corner CORNER``, one bench and corner at a
+time (comparator_offset with ``-j 2``). The core is extracted in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+     - ff_hot before
+     - ff_hot after
+   * - Decisions at 5 mV (comparator_tb)
+     - all right
+     - all right
+     - all right
+     - all right
+     - all right
+     - all right
+   * - Strobe to q at 5 mV, ns
+     - 0.55
+     - 1.39
+     - 0.76
+     - 2.44
+     - 0.43
+     - 1.08
+   * - Kick on the middle tap, mV
+     - 5.7
+     - 4.8
+     - 4.8
+     - 4.3
+     - 6.8
+     - 5.3
+   * - Power of one comparator, uW
+     - 1.22
+     - 3.30
+     - 1.12
+     - 3.07
+     - 1.79
+     - 4.00
+   * - Worst offset of 20 samples, mV (row: +-40)
+     - 30.9
+     - 22.9
+     - 37.2
+     - 24.6
+     - 30.1
+     - -25.9
+   * - Offset sigma of 20 samples, mV
+     - 14.4
+     - 11.0
+     - 14.1
+     - 11.1
+     - 14.1
+     - 10.8
+   * - Ladder current, uA (row: at most 20)
+     - 11.64
+     - 11.64
+     - 10.52
+     - 10.52
+     - 13.01
+     - 13.01
+   * - Stage error over the ramp, LSB (row: at most 0.5)
+     - 0.185
+     - 0.185
+     - 0.197
+     - 0.197
+     - 0.162
+     - 0.162
+   * - Stage power, mW (row: at most 4 at tt)
+     - 1.908
+     - 1.923
+     - 1.771
+     - 1.785
+     - 2.068
+     - 2.084
+
+The offset samples after drawing are a new draw, as the extracted devices are new instances, so the lower sigma
+is partly luck. The stage's sixteen codes are the same before and after at every corner, and no residue moved by
+more than 7 uV.
+
+The decision now takes longer than the timing budget plans for. Strobe rises at 96.5 ns and latch at 98.5 ns,
+and the logic's SDC wants the decisions stable 1 ns before latch, but at 5 mV of overdrive q settles 1.4 ns
+after the strobe at tt and 2.4 ns at ss_cold. The extra time is the wiring of the four latch nodes, which is
+heavier than the devices'. An input that close to a threshold may therefore reach the logic with the previous
+cycle's decision. Either decision is then within the 2.5-bit code's redundancy, but the late window eats into
+the 100 mV of threshold error that the code tolerates (up to a few tens of mV at ss_cold, an estimate from the
+5 mV delay and not a run).
+
+CPU time
+~~~~~~~~
+
+User plus sys time of ``/usr/bin/time`` around each command on this machine, with other work running beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Run
+     - tt
+     - ss_cold
+     - ff_hot
+     - all
+   * - ``signoff run -j 1 signoff/ladder.toml`` (DRC, LVS, extraction, ladder_tb)
+     - 
+     - 
+     - 
+     - 12 s
+   * - comparator_tb, before / after
+     - 56 / 94 s
+     - 55 / 94 s
+     - 59 / 93 s
+     - 
+   * - comparator_offset, 20 samples, before / after
+     - 66 / 97 s
+     - 70 / 103 s
+     - 66 / 95 s
+     - 
+   * - ladder_tb, before / after
+     - 1.2 / 6.4 s
+     - 1.2 / 6.3 s
+     - 1.3 / 6.3 s
+     - 
+   * - stage, before / after
+     - 178 / 195 s
+     - 169 / 202 s
+     - 171 / 188 s
+     - 

@@ -78,41 +78,31 @@ def build_rows():
 def place_trunks(rows):
     """x of the met3 trunks of every net that two rows (or both sides of one) share, and of every bridged name.
 
-    Partners go at mirrored places, and nets of both halves get one trunk on each side; the rest sit
-    near the middle of their lines. No two trunks share a place on the grid."""
+    Partners go at mirrored places and every other net gets a trunk on each side, the latch's nodes
+    nearest the centre to keep their straps short. No two trunks share a place on the grid."""
     lines, places = {}, {}
     for index, row in enumerate(rows):
         for x, net, side in row.lines():
             lines.setdefault(net, []).append(x)
             places.setdefault(net, set()).add((index, side))
     wanted = {net for net in places if len(places[net]) > 1} | set(BRIDGED) | set(BRIDGED.values())
-    paired = {"vdd", "vss", "strobe", "tail", "kick", "kd1"} | (wanted & set(MIRROR))
     trunks, taken = {}, set()
 
-    # the latch's nodes nearest the centre, to keep their straps short
-    order = sorted(wanted, key=lambda net: (net not in LATCH_NODES, net not in paired, -len(lines[net]), net))
-    for net in order:
+    for net in sorted(wanted, key=lambda net: (net not in LATCH_NODES, -len(lines[net]), net)):
         if net in trunks:
             continue
-        if net in paired:
-            names = (net, MIRROR.get(net, net))
-            xs = [abs(x) for name in names for x in lines[name]]
-            step = 1 if net in LATCH_NODES else max(1, round(sum(xs) / len(xs) / TRUNK_PITCH))
-            while step in taken or -step in taken:
-                step += 1
-            taken.update({step, -step})
-            left, right = -step * TRUNK_PITCH, step * TRUNK_PITCH
-            if names[0] == names[1]:
-                trunks[net] = [left, right]
-            else:
-                first = net if net in LEFT else names[1]
-                trunks[first], trunks[MIRROR[first]] = [left], [right]
+        names = (net, MIRROR.get(net, net))
+        xs = [abs(x) for name in names for x in lines[name]]
+        step = 1 if net in LATCH_NODES else max(1, round(sum(xs) / len(xs) / TRUNK_PITCH))
+        while step in taken or -step in taken:
+            step += 1
+        taken.update({step, -step})
+        left, right = -step * TRUNK_PITCH, step * TRUNK_PITCH
+        if names[0] == names[1]:
+            trunks[net] = [left, right]
         else:
-            centre = round(sum(lines[net]) / len(lines[net]) / TRUNK_PITCH)
-            step = next(centre + sign * offset for offset in range(400) for sign in (1, -1)
-                        if centre + sign * offset not in taken)
-            taken.add(step)
-            trunks[net] = [step * TRUNK_PITCH]
+            first = net if net in LEFT else names[1]
+            trunks[first], trunks[MIRROR[first]] = [left], [right]
     return trunks
 
 

@@ -1185,6 +1185,10 @@ time (comparator_offset with ``-j 2``). The core is extracted in both.
      - 2.068
      - 2.084
 
+The model and linearity benches read the block runs at tt. After drawing they give a model agreement of
+0.130 mV (row: at most 1 mV), an SNDR of 70.25 dB (stretch row: at least 68 dB) and a DNL of 0.137 LSB (row:
++-0.5 LSB), against 0.128 mV, 70.2 dB and 0.137 LSB in the last clean-clone CI run, which had the schematics.
+
 The offset samples after drawing are a new draw, as the extracted devices are new instances, so the lower sigma
 is partly luck. The stage's sixteen codes are the same before and after at every corner, and no residue moved by
 more than 7 uV.
@@ -1216,6 +1220,12 @@ User plus sys time of ``/usr/bin/time`` around each command on this machine, wit
      - 
      - 
      - 12 s
+   * - ``signoff run -j 1 signoff/comparator.toml`` (DRC, LVS and extraction of the comparator and the
+       ladder, comparator_tb, and its fault's comparator_tb at every corner)
+     - 
+     - 
+     - 
+     - 551 s (the decision runs 277 s and the fault 273 s of wall time)
    * - comparator_tb, before / after
      - 56 / 94 s
      - 55 / 94 s
@@ -1235,4 +1245,14 @@ User plus sys time of ``/usr/bin/time`` around each command on this machine, wit
      - 178 / 195 s
      - 169 / 202 s
      - 171 / 188 s
+     - 
+   * - model, after (block runs and the transistor ramp)
+     - 337 s
+     - 
+     - 
+     - 
+   * - linearity, after
+     - 115 s
+     - 
+     - 
      - 

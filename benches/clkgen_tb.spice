@@ -9,7 +9,8 @@ rclk clk_src clk 50
 
 xclkgen vdd 0 clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2d strobe latch clkgen
 
-* Estimated loads: switch gates of the sampler, six comparator tails, one
+* Estimated loads: switch gates of the sampler, six comparators' strobe inputs
+* (about 20 fF of extracted wiring and an estimated 14 fF of gates each), one
 * logic input, and wiring
 cphi1 phi1 0 200f
 cphi1b phi1b 0 200f
@@ -18,7 +19,7 @@ cphi1eb phi1eb 0 25f
 cphi2 phi2 0 150f
 cphi2b phi2b 0 150f
 cphi2d phi2d 0 40f
-cstrobe strobe 0 60f
+cstrobe strobe 0 200f
 clatch latch 0 10f
 
 .control

@@ -1193,13 +1193,17 @@ The offset samples after drawing are a new draw, as the extracted devices are ne
 is partly luck. The stage's sixteen codes are the same before and after at every corner, and no residue moved by
 more than 7 uV.
 
-The decision now takes longer than the timing budget plans for. Strobe rises at 96.5 ns and latch at 98.5 ns,
-and the logic's SDC wants the decisions stable 1 ns before latch, but at 5 mV of overdrive q settles 1.4 ns
-after the strobe at tt and 2.4 ns at ss_cold. The extra time is the wiring of the four latch nodes, which is
-heavier than the devices'. An input that close to a threshold may therefore reach the logic with the previous
-cycle's decision. Either decision is then within the 2.5-bit code's redundancy, but the late window eats into
-the 100 mV of threshold error that the code tolerates (up to a few tens of mV at ss_cold, an estimate from the
-5 mV delay and not a run).
+The decision now takes longer than the timing budget plans for. The logic's SDC wants the decisions stable 1 ns
+before latch, but at 5 mV of overdrive q settles 1.39 ns after the strobe at tt, 2.44 ns at ss_cold and 1.08 ns
+at ff_hot (comparator_tb). The extra time is the wiring of the four latch nodes, which is heavier than the
+devices'. Each drawn comparator also loads the strobe with about 20 fF of wiring, so clkgen_tb's estimate of
+the strobe's load went from 60 to 200 fF. Latch then follows the strobe by 1.71 ns at tt, 2.12 ns at ss_cold
+and 1.52 ns at ff_hot (clkgen_tb, 1.80, 2.24 and 1.60 ns with 60 fF), which leaves a 5 mV decision 0.32 ns
+ahead of latch at tt, 0.44 ns at ff_hot and 0.32 ns behind it at ss_cold. An input that close to a threshold
+may therefore reach the logic with the previous cycle's decision. Either decision is then within the 2.5-bit
+code's redundancy, but the late window eats into the 100 mV of threshold error that the code tolerates (a few
+tens of mV at ss_cold, an estimate from the 5 mV delay and not a run). The stage's sixteen conversions are not
+near enough to a threshold to show it.
 
 CPU time
 ~~~~~~~~

@@ -1080,16 +1080,16 @@ the input devices split in two fingers), and by comparator_tb.
      - The longer trunks ran beside each other, and the inputs coupled 4 to 7 fF to the drains.
    * - Bridged names for the latch nodes only, bridges beside their straps
      - -11.4 mV
-     - With every coupling made symmetric by hand in the netlist the figure was still -11.7 mV, so the rest
-       came from the added load and not from any imbalance.
-   * - Latch nodes' trunks nearest the centre
-     - -9.2 mV, wiring of 9.3 fF (left, right) and 11.5 fF (outl, outr), each pair equal within 0.01 fF.
-       Removing only these nodes' wiring from the netlist gave -0.6 mV.
-     - The heavier nodes let the kick on the ladder taps act for longer. With the taps held by 1 nF the
-       same netlist read +10.6 mV, and the schematic +16.7 mV.
+     - With every coupling made symmetric by hand in the netlist the figure was -12.4 mV, and without the
+       latch nodes' wiring -0.6 mV, so the rest came from the added load and not from an imbalance. The
+       heavier nodes let the kick on the ladder taps act for longer: with the taps held by 1 nF the same
+       netlist read +10.6 mV, and the schematic +16.7 mV.
    * - Kickback dummies of 4 and 5 um in place of 3 um
      - -12.4 and -12.9 mV
      - Not the kickback dummies' charge.
+   * - Latch nodes' trunks nearest the centre
+     - -9.2 mV, wiring of 9.3 fF (left, right) and 11.5 fF (outl, outr), each pair equal within 0.01 fF
+     - The load, as above (-11.5 mV with every coupling made symmetric).
    * - Tap capacitors of 1.5 pF (27 um) in place of 1 pF
      - -1.5 mV, but 2 wrong decisions at the -0.5 V and -0.3 V thresholds at tt
      - A remaining imbalance of about +2 mV in the input gates' wiring, which adds at one sign of threshold

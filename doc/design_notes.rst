@@ -1108,7 +1108,9 @@ Figures before and after
 Before: the schematics of the comparator (one finger of 3 um per input device) and of the ladder (1 pF taps).
 After: the extracted comparator and ladder, with 2 pF taps, and 10 fF of estimated load on each decision route
 of the stage. Both sets come from ``signoff sim signoff/mdac.toml BENCH --corner CORNER``, one bench and corner at a
-time (comparator_offset with ``-j 2``). The core is extracted in both.
+time (comparator_offset and settling with ``-j 2``), but for the settling figure marked CI, which is the last
+clean-clone CI run's worst. The core is extracted in both. The clkgen_tb figures after drawing are with its
+strobe load raised to 200 fF, those before with 60 fF.
 
 .. list-table::
    :header-rows: 1
@@ -1184,6 +1186,27 @@ time (comparator_offset with ``-j 2``). The core is extracted in both.
      - 1.785
      - 2.068
      - 2.084
+   * - Settling, worst of 0 and 85 C, ns (row: at most 90)
+     - 
+     - 56.25
+     - 
+     - 55.40
+     - 56.5 (CI)
+     - 56.48
+   * - Strobe after the sampling instant, ns (row: at least 0.5, clkgen_tb)
+     - 1.04
+     - 1.08
+     - 1.31
+     - 1.35
+     - 0.90
+     - 0.92
+   * - Non-overlap phi2 to phi1, ns (row: at least 0.2, clkgen_tb)
+     - 0.59
+     - 0.59
+     - 0.76
+     - 0.77
+     - 0.51
+     - 0.49
 
 The model and linearity benches read the block runs at tt. After drawing they give a model agreement of
 0.130 mV (row: at most 1 mV), an SNDR of 70.25 dB (stretch row: at least 68 dB) and a DNL of 0.137 LSB (row:
@@ -1249,6 +1272,11 @@ User plus sys time of ``/usr/bin/time`` around each command on this machine, wit
      - 178 / 195 s
      - 169 / 202 s
      - 171 / 188 s
+     - 
+   * - settling, after (0 and 85 C)
+     - 111 s
+     - 109 s
+     - 109 s
      - 
    * - model, after (block runs and the transistor ramp)
      - 337 s

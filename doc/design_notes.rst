@@ -1099,8 +1099,9 @@ the input devices split in two fingers), and by comparator_tb.
      - Kept.
 
 The tap capacitors are part of the ladder, so the fix costs the ladder area (201 x 57 um) and nothing in the
-comparator. A stronger tail (W = 8) and a wider latch (W = 3) were tried for speed only. They moved the 5 mV
-delay at ss_cold from 2.37 ns to 2.0 and 2.13 ns, and the wider tail lost one decision, so neither was kept.
+comparator. A stronger tail (W = 8), a wider latch (W = 3) and an output NAND of twice the width were tried
+for speed only. They moved the 5 mV delay at ss_cold from 2.37 ns (2.44 ns with the final taps) to 2.0, 2.13 and
+2.37 ns, and the wider tail lost one decision, so none was kept.
 
 Figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1100,8 +1100,8 @@ the input devices split in two fingers), and by comparator_tb.
 
 The tap capacitors are part of the ladder, so the fix costs the ladder area (201 x 57 um) and nothing in the
 comparator. A stronger tail (W = 8), a wider latch (W = 3) and an output NAND of twice the width were tried
-for speed only. They moved the 5 mV delay at ss_cold from 2.37 ns (2.44 ns with the final taps) to 2.0, 2.13 and
-2.37 ns, and the wider tail lost one decision, so none was kept.
+for speed only. The tail and the latch moved the 5 mV delay at ss_cold from 2.37 ns to 2.0 and 2.13 ns (ladder
+schematic), the NAND from 2.44 to 2.37 ns (ladder drawn), and the wider tail lost one decision, so none was kept.
 
 Figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1101,7 +1101,10 @@ the input devices split in two fingers), and by comparator_tb.
 The tap capacitors are part of the ladder, so the fix costs the ladder area (201 x 57 um) and nothing in the
 comparator. A stronger tail (W = 8), a wider latch (W = 3) and an output NAND of twice the width were tried
 for speed only. The tail and the latch moved the 5 mV delay at ss_cold from 2.37 ns to 2.0 and 2.13 ns (ladder
-schematic), the NAND from 2.44 to 2.37 ns (ladder drawn), and the wider tail lost one decision, so none was kept.
+schematic), the NAND from 2.44 to 2.37 ns (ladder drawn), and the wider tail lost one decision. A tail of
+W = 6 with the latch at W = 3 gave 2.04 ns with every decision right (ss_cold, ladder drawn), still short of the
+budget below, so none was kept. Most of the delay is the wiring of the latch's nodes, and only a tighter drawing
+of the comparator will win it back.
 
 Figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~

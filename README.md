@@ -118,6 +118,6 @@ prerequisite that the main command misses fails CI.
 | `model/` | the stage's real-number SystemVerilog model |
 | `mdac/` | measurement code (residue rebuild, settling time, gain error, noise sum, comparator offset, SNDR and DNL), the trim rule, and the command benches `model`, `linearity` and `logic` |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `layout/` | the core's drawing script (klayout.db) and its picture's renderer; `doc/core_layout.png` is the picture |
+| `layout/` | the drawing scripts (klayout.db) of the core, the comparator and the ladder on a shared module of primitives, and the pictures' renderer; `doc/BLOCK_layout.png` are the pictures |
 | `doc/datasheet.rst` | the datasheet, with its plots beside it; `doc/plots.py` draws them (`make plots`) |
-| `signoff/` | the locked limits, the sign-off configurations of the stage and of the drawn core, and the pending list |
+| `signoff/` | the locked limits, the sign-off configurations of the stage and of each drawn block, and the pending list |

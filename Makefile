@@ -36,7 +36,7 @@ $(COSIM_LIB): $(LOGIC_RTL)
 
 # Drawn blocks and their pictures, one klayout.db script each on layout/primitives.py
 PYTHON_EXE ?= python3
-DRAWN := core
+DRAWN := core sampler
 CORE_GDS := build/layout/core.gds
 
 # The scripts take seconds, so they run every time: a patched copy must never keep a stale GDS.

@@ -127,15 +127,4 @@ xdn2h bn2 vrefn hi2 hib2 vdd vss sampler_tg wn=3 wp=6
 xdn2m bn2 vcm mid2 midb2 vdd vss sampler_tg wn=3 wp=6
 xdn2l bn2 vrefp lo2 lob2 vdd vss sampler_tg wn=3 wp=6
 
-* Estimated wire loads
-cwtopp topp vss 5f
-cwtopn topn vss 5f
-cwbp0 bp0 vss 3f
-cwbp1 bp1 vss 3f
-cwbp2 bp2 vss 3f
-cwbp3 bp3 vss 3f
-cwbn0 bn0 vss 3f
-cwbn1 bn1 vss 3f
-cwbn2 bn2 vss 3f
-cwbn3 bn3 vss 3f
 .ends sampler

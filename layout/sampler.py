@@ -1,0 +1,342 @@
+"""Layout of the sampler (ip/sampler.spice): capacitor array, switches and DAC drivers on SKY130 layers."""
+
+import sys
+
+import klayout.db as db
+
+from primitives import (
+    PLATE_ENCLOSURE, TRUNK_PITCH, Drawing, Row, draw_rows, mim_unit, mirrored, nm, snap, strap_tracks, trunk,
+)
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/sampler.gds"
+
+# Array: one row of eight units between two rows of dummies, with a dummy at each end. Left to right the
+# units alternate P N N P N P P N, so both sides share a centroid and the N side is the P side mirrored.
+UNIT_W, UNIT_L, FLIP_L = 12000, 12170, 12165
+ORDER = ["p0", "n2", "n1", "p3", "n3", "p1", "p2", "n0"]
+COLUMNS = len(ORDER) + 2
+GAP_X = 3600           # capm to capm across a column gap, which carries one bottom-plate trunk
+CHANNEL = 4000         # capm to capm between the unit row and a dummy row
+PITCH_X = UNIT_W + GAP_X
+PITCH_Y = UNIT_L + CHANNEL
+SHIELD_GAP = 2000      # active top plate to the grounded met4 around it
+LEAD = 1600            # met5 leads and bars, the layer's minimum width
+BAR_GAP = 3000         # dummy capm to the centre of a summing-node bar
+VIA4 = 800
+
+# Switches, one finger per schematic device (gate, left, right, w, l, lvt)
+TRACK_N, TRACK_P = (2, 0.15), (4, 0.35)
+DAC_N, DAC_P = (3, 0.15), (6, 0.35)
+FLIP_N, FLIP_P = (6, 0.15), (12, 0.35)
+RESET_N, RESET_P = (2, 0.15), (4, 0.35)
+TOP_P = (8, 0.35)
+
+PORTS = ("vdd vss vinp vinn vrefp vrefn vcm topp topn outp outn phi1 phi1b phi1e phi1eb phi2 phi2b phi2d "
+         "dp2 dp1 dp0 dn2 dn1 dn0").split()
+
+SIDE_SWAP = {"vinp": "vinn", "vrefp": "vrefn", "outp": "outn", "topp": "topn"}
+SIDE_SWAP.update({f"bp{index}": f"bn{index}" for index in range(4)})
+SIDE_SWAP.update({value: key for key, value in list(SIDE_SWAP.items())})
+
+
+def bottom_net(unit):
+    return ("bp" if unit[0] == "p" else "bn") + unit[1]
+
+
+def unit_x(column):
+    return (column - (COLUMNS - 1) / 2) * PITCH_X
+
+
+def gap_x(position):
+    """Column gap whose trunk carries a unit's bottom plate: the gap on the outer side of the unit."""
+    column = position + 1
+    return snap(unit_x(column) + (-PITCH_X / 2 if position < len(ORDER) // 2 else PITCH_X / 2))
+
+
+def switch_fingers(kind):
+    """Fingers of the P side's switches in trunk order, left of the centre; the N side is their mirror."""
+    track, dac, flip, reset = (TRACK_N, DAC_N, FLIP_N, RESET_N) if kind == "n" else (TRACK_P, DAC_P, FLIP_P, RESET_P)
+    phase1, phase2 = ("phi1", "phi2") if kind == "n" else ("phi1b", "phi2b")
+    suffix = "" if kind == "n" else "b"
+    fingers = []
+    for position in range(len(ORDER) // 2):
+        unit = ORDER[position]
+        plate = bottom_net(unit)
+        swap = (lambda net: SIDE_SWAP.get(net, net)) if unit[0] == "n" else (lambda net: net)
+        index = unit[1]
+        fingers.append((phase1, swap("vinp"), plate, *track, True))
+        if index == "3":
+            fingers.append((phase2, plate, swap("outp"), *flip, True))
+            fingers.append((phase1, swap("outp"), "vcm", *reset, True))
+        else:
+            fingers.append((f"mid{suffix}{index}", "vcm", plate, *dac, True))
+            fingers.append((f"hi{suffix}{index}", plate, swap("vrefp"), *dac, True))
+            fingers.append((f"lo{suffix}{index}", swap("vrefn"), plate, *dac, True))
+    return fingers
+
+
+def gate(kind, name, inputs, output, parallel, width):
+    """Fingers of one static gate's n or p half: parallel devices share the output, series ones chain."""
+    rail = "vss" if kind == "n" else "vdd"
+    if parallel:
+        nodes = [output if index % 2 == 0 else rail for index in range(len(inputs) + 1)]
+    else:
+        nodes = [output] + [f"{name}_{index}" for index in range(1, len(inputs))] + [rail]
+    return [(net, a, b, width, 0.15, False) for net, a, b in zip(inputs, nodes, nodes[1:])]
+
+
+def driver_fingers(kind, index):
+    """One break-before-make driver: select inverters, requests, interlocked enables and gate drivers."""
+    n = kind == "n"
+    names = {net: f"{net}{index}" for net in ("hi", "hib", "mid", "midb", "lo", "lob", "dp", "dn")}
+    local = {net: f"xdrv{index}_{net}" for net in ("dpb", "dnb", "reqhi", "reqlo", "reqmid", "enhin", "enmidn", "enlon")}
+    net = {**names, **local, "phi2d": "phi2d"}
+    fingers = []
+
+    # selects inverted
+    for source, target in (("dp", "dpb"), ("dn", "dnb")):
+        fingers += gate(kind, None, [net[source]], net[target], True, 0.42 if n else 0.84)
+
+    # requests: nor2, parallel n and series p, the second input next to the output
+    for inputs, output in ((("dpb", "dn"), "reqhi"), (("dnb", "dp"), "reqlo"), (("dp", "dn"), "reqmid")):
+        inputs = inputs if n else inputs[::-1]
+        fingers += gate(kind, f"{net[output]}_{kind}", [net[name] for name in inputs], net[output], n,
+                        0.42 if n else 1.26)
+
+    # enables: nand4, series n and parallel p
+    for inputs, output in ((("phi2d", "reqhi", "midb", "lob"), "enhin"), (("phi2d", "reqmid", "hib", "lob"), "enmidn"),
+                           (("phi2d", "reqlo", "hib", "midb"), "enlon")):
+        fingers += gate(kind, f"{net[output]}_{kind}", [net[name] for name in inputs], net[output], not n,
+                        1.26 if n else 0.84)
+
+    # gate drivers
+    for source, target, size in (("enhin", "hi", 1), ("enmidn", "mid", 1), ("enlon", "lo", 1),
+                                 ("hi", "hib", 1.5), ("mid", "midb", 1.5), ("lo", "lob", 1.5)):
+        fingers += gate(kind, None, [net[source]], net[target], True, size if n else 2 * size)
+    return fingers
+
+
+def build_rows():
+    rows = []
+    for kind in ("p", "n"):
+        half = switch_fingers(kind)
+        rows.append(Row(f"switch_{kind}", kind, half + mirrored(half, SIDE_SWAP), True))
+    for kind in ("p", "n"):
+        fingers = []
+        for index in range(3):
+            fingers += driver_fingers(kind, index)
+        rows.append(Row(f"driver_{kind}", kind, fingers))
+    return rows
+
+
+def top_rows():
+    """The two top-plate switches, one a row, so that each summing node's strap faces its own bar."""
+    return [Row(f"top_{net}", "p", [("phi1eb", net, "vcm", *TOP_P, True)]) for net in ("topp", "topn")]
+
+
+def place_trunks(rows, pinned):
+    """met3 trunks: the pinned ones, mirrored partners at mirrored places, the rest near their lines."""
+    trunks = {net: list(xs) for net, xs in pinned.items()}
+    taken = [x for xs in trunks.values() for x in xs]
+    found, lines_x = {}, {}
+    for index, row in enumerate(rows):
+        for x, net, side in row.lines():
+            found.setdefault(net, set()).add(index)
+            lines_x.setdefault(net, []).append(x)
+
+    def free(x):
+        return all(abs(x - other) >= TRUNK_PITCH for other in taken)
+
+    def nearest(target):
+        target = round(target / TRUNK_PITCH) * TRUNK_PITCH
+        return next(x for step in range(400) for x in (target + step * TRUNK_PITCH, target - step * TRUNK_PITCH)
+                    if free(x))
+
+    wanted = sorted((net for net, places in found.items() if len(places) > 1 and net not in trunks),
+                    key=lambda net: (-len(found[net]), net))
+    for net in wanted:
+        partner = SIDE_SWAP.get(net)
+        if partner in trunks:
+            continue
+        centre = sum(lines_x[net]) / len(lines_x[net])
+        if partner and partner in found:
+            offset = max(TRUNK_PITCH, round(abs(centre) / TRUNK_PITCH) * TRUNK_PITCH)
+            while not (free(offset) and free(-offset)):
+                offset += TRUNK_PITCH
+            left, right = (net, partner) if centre < 0 else (partner, net)
+            trunks[left], trunks[right] = [-offset], [offset]
+            taken.extend([-offset, offset])
+        else:
+            x = nearest(centre)
+            trunks[net] = [x]
+            taken.append(x)
+    return trunks
+
+
+def via_stack(drawing, x, y, top="met5"):
+    """From a met2 strap up to met4 or met5 at one point."""
+    drawing.square("via2", x, y, 200)
+    drawing.box("met3", x - 400, y - 250, x + 400, y + 250)
+    for dx in (-200, 200):
+        drawing.square("via3", x + dx, y, 200)
+    drawing.box("met4", x - 500, y - 300, x + 500, y + 300)
+    if top == "met5":
+        drawing.square("met4", x, y, VIA4 + 400)
+        drawing.square("via4", x, y, VIA4)
+        drawing.square("met5", x, y, LEAD)
+
+
+def pin(drawing, layer, net, x, y):
+    drawing.cell.shapes(drawing.layout.layer(layer, 5)).insert(db.Text(net, x, y))
+
+
+def draw_array(drawing, top):
+    """Units, dummies, bottom-plate necks, the grounded met4 around the units and the met5 leads and bars.
+
+    Returns the y of the two bars, the bottom-plate landings and the array's x extent."""
+    rows_y = [top - row * PITCH_Y for row in range(3)]
+    shield = db.Region()
+    holes = db.Region()
+    plates = db.Region()
+    landings = {}
+    half_w = UNIT_W // 2
+    for row, capm_top in enumerate(rows_y):
+        for column in range(COLUMNS):
+            x = snap(unit_x(column))
+            position = column - 1
+            active = row == 1 and 0 <= position < len(ORDER)
+            unit = ORDER[position] if active else None
+            length = FLIP_L if unit and unit[1] == "3" else UNIT_L
+            capm = mim_unit(drawing, x - half_w, x + half_w, capm_top, length)
+            plate = capm.enlarged(PLATE_ENCLOSURE, PLATE_ENCLOSURE)
+            if not active:
+                # dummy: both plates on vss, the bottom one through a via3 field on a tab under the shield
+                shield.insert(capm)
+                tab_y = capm.top + 900 if row < 2 else capm.bottom - 900
+                tab = db.Box(x - 1500, tab_y - 400, x + 1500, tab_y + 400)
+                plates.insert(tab + db.Box(x - 250, min(tab_y, capm.center().y), x + 250, max(tab_y, capm.center().y)))
+                plates.insert(plate)
+                for dx in (-1000, -500, 0, 500, 1000):
+                    drawing.square("via3", x + dx, tab_y, 200)
+                continue
+            plates.insert(plate)
+            holes.insert(capm.enlarged(SHIELD_GAP, SHIELD_GAP))
+
+            # neck from the plate's outer corner down to the channel's middle and over to the gap
+            gx = gap_x(position)
+            side = -1 if gx < x else 1
+            neck_x = x + side * (half_w - 250)
+            channel_y = capm.bottom - CHANNEL // 2
+            plates.insert(db.Box(min(neck_x, gx) - 250, channel_y - 250, max(neck_x, gx) + 250, channel_y + 250))
+            plates.insert(db.Box(neck_x - 250, channel_y, neck_x + 250, capm.bottom))
+            landings[bottom_net(unit)] = (gx, channel_y)
+
+            # top plate: a met4 tab beyond the edge that faces its own bar, as Magic takes a via4 over the
+            # capm's via3 field for a malformed contact, and a straight met5 lead from the tab to the bar
+            up = unit[0] == "p"
+            edge = capm.top if up else capm.bottom
+            sign = 1 if up else -1
+            via_y = edge + sign * (PLATE_ENCLOSURE + 150 + VIA4 // 2)
+            drawing.box("met4", x - VIA4 // 2 - 190, edge, x + VIA4 // 2 + 190, via_y + sign * (VIA4 // 2 + 190))
+            drawing.square("via4", x, via_y, VIA4)
+            lead_start = via_y - sign * (VIA4 // 2 + 310)
+            bar_y = (rows_y[0] + BAR_GAP) if up else (rows_y[2] - UNIT_L - BAR_GAP)
+            drawing.box("met5", x - LEAD // 2, lead_start, x + LEAD // 2, bar_y)
+
+    drawing.region("met3", plates.merged())
+    left = snap(unit_x(0)) - half_w
+    right = snap(unit_x(COLUMNS - 1)) + half_w
+    bars = (rows_y[0] + BAR_GAP, rows_y[2] - UNIT_L - BAR_GAP)
+    outline = db.Box(left - 1000, bars[1] - 2000, right + 1000, bars[0] + 2000)
+    shield.insert(outline)
+    drawing.region("met4", shield.merged() - holes)
+    return bars, landings, (left, right)
+
+
+def main():
+    drawing = Drawing("sampler")
+    for name, spec in (("via4", (71, 44)), ("met5", (72, 20)), ("met3_label", (70, 5)), ("met5_label", (72, 5))):
+        drawing.layers[name] = drawing.layout.layer(*spec)
+    bars, landings, (left, right) = draw_array(drawing, 0)
+
+    # switch and driver rows under the array
+    rows = build_rows()
+    for row in rows:
+        row.shift(snap(-row.width / 2))
+    pinned = {net: [x] for net, (x, _) in landings.items()}
+    trunks = place_trunks(rows, pinned)
+
+    # the top-plate switches sit right of the array, with their trunks on their left
+    switches = top_rows()
+    for row in switches:
+        row.shift(right + 6000 - row.taps[0])
+    switch_trunks = {"vdd": [right + 2000], "vcm": [right + 3000], "phi1eb": [right + 4000]}
+    reaching = {net: xs + switch_trunks.get(net, []) for net, xs in trunks.items()}
+
+    layouts = [strap_tracks(row, reaching, SIDE_SWAP, PORTS) for row in rows]
+    cursor, strap_ys, labels = draw_rows(drawing, rows, layouts, reaching, bars[1] - 4000)
+    for net, (x, y) in landings.items():
+        strap_ys[net].append(y)
+
+    # both summing-node straps run to the edge, placed evenly about the unit row's centre
+    edge = switches[0].taps[1] + 3500
+    switch_layouts = []
+    for row in switches:
+        spans, top_tracks, bottom_tracks = strap_tracks(row, switch_trunks, {}, PORTS)
+        net = row.name[4:]
+        spans[net, "bottom"] = (spans[net, "bottom"][0], edge, spans[net, "bottom"][2])
+        switch_layouts.append((spans, top_tracks, bottom_tracks))
+    trial = Drawing("trial")
+    _, trial_ys, _ = draw_rows(trial, switches, switch_layouts, switch_trunks, 0)
+    centre_y = -PITCH_Y - UNIT_L // 2
+    start = snap(centre_y - (trial_ys["topp"][0] + trial_ys["topn"][0]) / 2)
+    _, switch_ys, switch_labels = draw_rows(drawing, switches, switch_layouts, switch_trunks, start)
+    for net, xs in switch_trunks.items():
+        for x in xs:
+            trunk(drawing, x, switch_ys[net] + strap_ys.get(net, []))
+
+    # summing-node verticals: each bar turns at the edge and runs to its strap, where it drops to met2
+    x_edge = edge - 500
+    shield = db.Region()
+    for net, bar_y in (("topp", bars[0]), ("topn", bars[1])):
+        strap_y = switch_ys[net][0]
+        drawing.box("met5", left + UNIT_W // 2 + PITCH_X - LEAD // 2 - 2000, bar_y - LEAD // 2, x_edge + LEAD // 2,
+                    bar_y + LEAD // 2)
+        drawing.box("met5", x_edge - LEAD // 2, min(bar_y, strap_y), x_edge + LEAD // 2, max(bar_y, strap_y))
+        via_stack(drawing, x_edge, strap_y)
+        shield.insert(db.Box(right, bar_y - LEAD // 2 - 1000, x_edge + LEAD // 2 + 1000, bar_y + LEAD // 2 + 1000))
+        shield.insert(db.Box(x_edge - LEAD // 2 - 1000, min(bar_y, strap_y), x_edge + LEAD // 2 + 1000,
+                             max(bar_y, strap_y)))
+        pin(drawing, 72, net, x_edge, strap_y)
+    holes = db.Region()
+    for net in ("topp", "topn"):
+        holes.insert(db.Box(x_edge - 1200, switch_ys[net][0] - 1000, x_edge + 1200, switch_ys[net][0] + 1000))
+    drawing.region("met4", shield - holes)
+
+    # trunks, with the vss trunk lifted into the array's shield
+    vss_x = trunks["vss"][0]
+    lift = bars[1] - 1000
+    strap_ys["vss"].append(lift)
+    drawing.square("met3", vss_x, lift, 800)
+    for dx in (-200, 200):
+        drawing.square("via3", vss_x + dx, lift, 200)
+    for net, xs in trunks.items():
+        for x in xs:
+            trunk(drawing, x, strap_ys[net])
+
+    # phi1e has no device in the sampler: its port is a lone met2 pad beside phi1eb's strap
+    x, y = switch_labels["phi1eb"]
+    labels["phi1e"] = (switches[0].taps[1] + 1500, y - 2500)
+    drawing.box("met2", labels["phi1e"][0] - 300, labels["phi1e"][1] - 300, labels["phi1e"][0] + 300,
+                labels["phi1e"][1] + 300)
+    for net in PORTS:
+        if net in ("topp", "topn"):
+            continue
+        x, y = labels.get(net) or switch_labels[net]
+        drawing.label(net, x, y)
+    drawing.save(OUT)
+    bbox = drawing.cell.dbbox()
+    print(f"sampler: {bbox.width():.1f} x {bbox.height():.1f} um")
+
+
+main()

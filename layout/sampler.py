@@ -19,7 +19,8 @@ GAP_X = 3600           # capm to capm across a column gap, which carries one bot
 CHANNEL = 4000         # capm to capm between the unit row and a dummy row
 PITCH_X = UNIT_W + GAP_X
 PITCH_Y = UNIT_L + CHANNEL
-SHIELD_GAP = 2000      # active top plate to the grounded met4 around it
+TAB_OFFSET = 3000      # a top plate's via4 from the unit's centre, towards its lead's column gap
+SHIELD_W = 2500        # met3 of a dummy across the bar, over the neck below it
 LEAD = 1600            # met5 leads and bars, the layer's minimum width
 BAR_GAP = 3000         # dummy capm to the centre of a summing-node bar
 VIA4 = 800
@@ -191,13 +192,12 @@ def pin(drawing, layer, net, x, y):
 
 
 def draw_array(drawing, top):
-    """Units, dummies, bottom-plate necks, the grounded met4 around the units and the met5 leads and bars.
+    """Units, dummies, bottom-plate necks, and the met5 leads and bars of the top plates.
 
-    Returns the y of the two bars, the bottom-plate landings and the array's x extent."""
+    Returns the y of the two bars, each bottom plate's landing and the array's x extent."""
     rows_y = [top - row * PITCH_Y for row in range(3)]
-    shield = db.Region()
-    holes = db.Region()
-    plates = db.Region()
+    bars = (rows_y[0] + BAR_GAP, rows_y[2] - UNIT_L - BAR_GAP)
+    metal3, metal4 = db.Region(), db.Region()
     landings = {}
     half_w = UNIT_W // 2
     for row, capm_top in enumerate(rows_y):
@@ -206,51 +206,69 @@ def draw_array(drawing, top):
             position = column - 1
             active = row == 1 and 0 <= position < len(ORDER)
             unit = ORDER[position] if active else None
-            length = FLIP_L if unit and unit[1] == "3" else UNIT_L
-            capm = mim_unit(drawing, x - half_w, x + half_w, capm_top, length)
-            plate = capm.enlarged(PLATE_ENCLOSURE, PLATE_ENCLOSURE)
+            capm = mim_unit(drawing, x - half_w, x + half_w, capm_top, FLIP_L if unit and unit[1] == "3" else UNIT_L)
+            metal3.insert(capm.enlarged(PLATE_ENCLOSURE, PLATE_ENCLOSURE))
             if not active:
-                # dummy: both plates on vss, the bottom one through a via3 field on a tab under the shield
-                shield.insert(capm)
-                tab_y = capm.top + 900 if row < 2 else capm.bottom - 900
-                tab = db.Box(x - 1500, tab_y - 400, x + 1500, tab_y + 400)
-                plates.insert(tab + db.Box(x - 250, min(tab_y, capm.center().y), x + 250, max(tab_y, capm.center().y)))
-                plates.insert(plate)
-                for dx in (-1000, -500, 0, 500, 1000):
-                    drawing.square("via3", x + dx, tab_y, 200)
+                dummy(drawing, metal3, metal4, capm, row, column, bars)
                 continue
-            plates.insert(plate)
-            holes.insert(capm.enlarged(SHIELD_GAP, SHIELD_GAP))
 
-            # neck from the plate's outer corner down to the channel's middle and over to the gap
-            gx = gap_x(position)
-            side = -1 if gx < x else 1
-            neck_x = x + side * (half_w - 250)
-            channel_y = capm.bottom - CHANNEL // 2
-            plates.insert(db.Box(min(neck_x, gx) - 250, channel_y - 250, max(neck_x, gx) + 250, channel_y + 250))
-            plates.insert(db.Box(neck_x - 250, channel_y, neck_x + 250, capm.bottom))
-            landings[bottom_net(unit)] = (gx, channel_y)
+            # bottom plate: a stub below the centre drops to a met2 neck, which passes under the dummy below
+            # and the shield that it carries across the bar, and lands on a met3 trunk
+            stub = capm.bottom - PLATE_ENCLOSURE - 400
+            metal3.insert(db.Box(x - 300, stub - 300, x + 300, capm.bottom))
+            landing = bars[1] - LEAD // 2 - 2000
+            drawing.square("via2", x, stub, 200)
+            drawing.box("met2", x - 250, landing - 250, x + 250, stub + 250)
+            drawing.square("via2", x, landing, 200)
+            landings[bottom_net(unit)] = (x, landing)
 
-            # top plate: a met4 tab beyond the edge that faces its own bar, as Magic takes a via4 over the
-            # capm's via3 field for a malformed contact, and a straight met5 lead from the tab to the bar
+            # top plate: a met4 tab beside its centre, a via4 (Magic refuses one over the capm's via3 field),
+            # then a met5 lead across the channel to the column gap, through the dummy row to the bar
             up = unit[0] == "p"
-            edge = capm.top if up else capm.bottom
-            sign = 1 if up else -1
+            inward = 1 if position < len(ORDER) // 2 else -1
+            edge, sign = (capm.top, 1) if up else (capm.bottom, -1)
+            tab_x = x + inward * TAB_OFFSET
             via_y = edge + sign * (PLATE_ENCLOSURE + 150 + VIA4 // 2)
-            drawing.box("met4", x - VIA4 // 2 - 190, edge, x + VIA4 // 2 + 190, via_y + sign * (VIA4 // 2 + 190))
-            drawing.square("via4", x, via_y, VIA4)
-            lead_start = via_y - sign * (VIA4 // 2 + 310)
-            bar_y = (rows_y[0] + BAR_GAP) if up else (rows_y[2] - UNIT_L - BAR_GAP)
-            drawing.box("met5", x - LEAD // 2, lead_start, x + LEAD // 2, bar_y)
+            metal4.insert(db.Box(tab_x - VIA4 // 2 - 190, edge, tab_x + VIA4 // 2 + 190, via_y + sign * (VIA4 // 2 + 190)))
+            drawing.square("via4", tab_x, via_y, VIA4)
+            jog_y = edge + sign * CHANNEL // 2
+            gap = x + inward * PITCH_X // 2
+            bar_y = bars[0] if up else bars[1]
+            for x0, y0, x1, y1 in ((tab_x, via_y, tab_x, jog_y), (tab_x, jog_y, gap, jog_y), (gap, jog_y, gap, bar_y)):
+                drawing.box("met5", min(x0, x1) - LEAD // 2, min(y0, y1) - LEAD // 2, max(x0, x1) + LEAD // 2,
+                            max(y0, y1) + LEAD // 2)
 
-    drawing.region("met3", plates.merged())
+    drawing.region("met3", metal3.merged())
+    drawing.region("met4", metal4.merged())
     left = snap(unit_x(0)) - half_w
     right = snap(unit_x(COLUMNS - 1)) + half_w
-    bars = (rows_y[0] + BAR_GAP, rows_y[2] - UNIT_L - BAR_GAP)
-    outline = db.Box(left - 1000, bars[1] - 2000, right + 1000, bars[0] + 2000)
-    shield.insert(outline)
-    drawing.region("met4", shield.merged() - holes)
     return bars, landings, (left, right)
+
+
+def dummy(drawing, metal3, metal4, capm, row, column, bars):
+    """A dummy unit with both plates on vss, joined to its neighbours in met3 across the gaps and channels.
+
+    A dummy above or below the units carries a met3 shield across the bar, over the neck that passes under it."""
+    x = capm.center().x
+    if row == 1:
+        outward = -1 if column == 0 else 1
+        for edge, sign in ((capm.top, 1), (capm.bottom, -1)):
+            metal3.insert(db.Box(x - 500, edge, x + 500, edge + sign * (CHANNEL + PLATE_ENCLOSURE)))
+        tab_y, sign = capm.top, 1
+    else:
+        sign = 1 if row == 0 else -1
+        edge = capm.top if row == 0 else capm.bottom
+        bar_y = bars[0] if row == 0 else bars[1]
+        metal3.insert(db.Box(x - SHIELD_W // 2, edge, x + SHIELD_W // 2, bar_y + sign * (LEAD // 2 + 1000)))
+        if column + 1 < COLUMNS:
+            metal3.insert(db.Box(x, capm.center().y - 500, x + PITCH_X, capm.center().y + 500))
+        tab_y = edge
+    via_y = tab_y + sign * 800
+    metal4.insert(db.Box(x - 1300, tab_y, x + 1300, tab_y + sign * 1200))
+    for dx in (-1000, -500, 0, 500, 1000):
+        drawing.square("via3", x + dx, via_y, 200)
+    if row == 1:
+        metal3.insert(db.Box(x - 1200, tab_y, x + 1200, via_y + 300))
 
 
 def main():
@@ -264,6 +282,7 @@ def main():
     for row in rows:
         row.shift(snap(-row.width / 2))
     pinned = {net: [x] for net, (x, _) in landings.items()}
+    pinned["vss"] = [snap(unit_x(0)), snap(unit_x(COLUMNS - 1))]
     trunks = place_trunks(rows, pinned)
 
     # the top-plate switches sit right of the array, with their trunks on their left
@@ -291,35 +310,23 @@ def main():
     centre_y = -PITCH_Y - UNIT_L // 2
     start = snap(centre_y - (trial_ys["topp"][0] + trial_ys["topn"][0]) / 2)
     _, switch_ys, switch_labels = draw_rows(drawing, switches, switch_layouts, switch_trunks, start)
+    # these trunks cross the lower bar on their way down, so they cross the upper one too
     for net, xs in switch_trunks.items():
         for x in xs:
-            trunk(drawing, x, switch_ys[net] + strap_ys.get(net, []))
+            trunk(drawing, x, switch_ys[net] + strap_ys.get(net, []) + [bars[0] + LEAD // 2 + 1000])
 
     # summing-node verticals: each bar turns at the edge and runs to its strap, where it drops to met2
     x_edge = edge - 500
-    shield = db.Region()
     for net, bar_y in (("topp", bars[0]), ("topn", bars[1])):
         strap_y = switch_ys[net][0]
-        drawing.box("met5", left + UNIT_W // 2 + PITCH_X - LEAD // 2 - 2000, bar_y - LEAD // 2, x_edge + LEAD // 2,
-                    bar_y + LEAD // 2)
+        drawing.box("met5", -PITCH_X * 3 - LEAD, bar_y - LEAD // 2, x_edge + LEAD // 2, bar_y + LEAD // 2)
         drawing.box("met5", x_edge - LEAD // 2, min(bar_y, strap_y), x_edge + LEAD // 2, max(bar_y, strap_y))
         via_stack(drawing, x_edge, strap_y)
-        shield.insert(db.Box(right, bar_y - LEAD // 2 - 1000, x_edge + LEAD // 2 + 1000, bar_y + LEAD // 2 + 1000))
-        shield.insert(db.Box(x_edge - LEAD // 2 - 1000, min(bar_y, strap_y), x_edge + LEAD // 2 + 1000,
-                             max(bar_y, strap_y)))
         pin(drawing, 72, net, x_edge, strap_y)
-    holes = db.Region()
-    for net in ("topp", "topn"):
-        holes.insert(db.Box(x_edge - 1200, switch_ys[net][0] - 1000, x_edge + 1200, switch_ys[net][0] + 1000))
-    drawing.region("met4", shield - holes)
 
-    # trunks, with the vss trunk lifted into the array's shield
-    vss_x = trunks["vss"][0]
-    lift = bars[1] - 1000
-    strap_ys["vss"].append(lift)
-    drawing.square("met3", vss_x, lift, 800)
-    for dx in (-200, 200):
-        drawing.square("via3", vss_x + dx, lift, 200)
+    # the vss trunks end on the dummies' met3 at both ends of the array
+    for x in trunks["vss"]:
+        strap_ys["vss"].append(bars[1] - LEAD // 2 - 1000)
     for net, xs in trunks.items():
         for x in xs:
             trunk(drawing, x, strap_ys[net])

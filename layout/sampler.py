@@ -15,14 +15,17 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/sampler.gds"
 UNIT_W, UNIT_L, FLIP_L = 12000, 12170, 12165
 ORDER = ["p0", "n2", "n1", "p3", "n3", "p1", "p2", "n0"]
 COLUMNS = len(ORDER) + 2
-GAP_X = 3600           # capm to capm across a column gap, which carries one bottom-plate trunk
-CHANNEL = 4000         # capm to capm between the unit row and a dummy row
+GAP_X = 4600           # capm to capm across a column gap, which carries a lead through a dummy row
+CHANNEL = 3000         # capm to capm between the unit row and a dummy row
 PITCH_X = UNIT_W + GAP_X
 PITCH_Y = UNIT_L + CHANNEL
-TAB_OFFSET = 3000      # a top plate's via4 from the unit's centre, towards its lead's column gap
-SHIELD_W = 2500        # met3 of a dummy across the bar, over the neck below it
+TAB_OFFSET = 4800      # a top plate's via4 from the unit's centre, towards its lead's column gap
+SHIELD_W = 1200        # met3 of a dummy across the bar, over the neck below it
+SHIELD_REACH = 3000    # how far that shield runs beyond the bar
+SWITCH_SPREAD = 11000  # each summing node's strap from the unit row's centre
 LEAD = 1600            # met5 leads and bars, the layer's minimum width
-BAR_GAP = 3000         # dummy capm to the centre of a summing-node bar
+PIN_PITCH = 4800       # between the summing-node pins, as the routes over the core need it
+BAR_GAP = 4000         # dummy capm to the centre of a summing-node bar
 VIA4 = 800
 
 # Switches, one finger per schematic device (gate, left, right, w, l, lvt)
@@ -216,7 +219,7 @@ def draw_array(drawing, top):
             # and the shield that it carries across the bar, and lands on a met3 trunk
             stub = capm.bottom - PLATE_ENCLOSURE - 400
             metal3.insert(db.Box(x - 300, stub - 300, x + 300, capm.bottom))
-            landing = bars[1] - LEAD // 2 - 2000
+            landing = bars[1] - LEAD // 2 - SHIELD_REACH - 1000
             drawing.square("via2", x, stub, 200)
             drawing.box("met2", x - 250, landing - 250, x + 250, stub + 250)
             drawing.square("via2", x, landing, 200)
@@ -259,13 +262,13 @@ def dummy(drawing, metal3, metal4, capm, row, column, bars):
         sign = 1 if row == 0 else -1
         edge = capm.top if row == 0 else capm.bottom
         bar_y = bars[0] if row == 0 else bars[1]
-        metal3.insert(db.Box(x - SHIELD_W // 2, edge, x + SHIELD_W // 2, bar_y + sign * (LEAD // 2 + 1000)))
+        metal3.insert(db.Box(x - SHIELD_W // 2, edge, x + SHIELD_W // 2, bar_y + sign * (LEAD // 2 + SHIELD_REACH)))
         if column + 1 < COLUMNS:
             metal3.insert(db.Box(x, capm.center().y - 500, x + PITCH_X, capm.center().y + 500))
         tab_y = edge
     via_y = tab_y + sign * 800
     metal4.insert(db.Box(x - 1300, tab_y, x + 1300, tab_y + sign * 1200))
-    for dx in (-1000, -500, 0, 500, 1000):
+    for dx in ((-1000, -500, 0, 500, 1000) if row == 1 else (-300, 300)):
         drawing.square("via3", x + dx, via_y, 200)
     if row == 1:
         metal3.insert(db.Box(x - 1200, tab_y, x + 1200, via_y + 300))
@@ -290,43 +293,62 @@ def main():
     for row in switches:
         row.shift(right + 6000 - row.taps[0])
     switch_trunks = {"vdd": [right + 2000], "vcm": [right + 3000], "phi1eb": [right + 4000]}
+    edge = switches[0].taps[1] + 3500
+    x_edge = edge - 500
+
+    # The outputs' straps run out to the edge, where they meet the core's.
     reaching = {net: xs + switch_trunks.get(net, []) for net, xs in trunks.items()}
+    for net in ("outp", "outn"):
+        reaching[net] = reaching[net] + [x_edge]
 
     layouts = [strap_tracks(row, reaching, SIDE_SWAP, PORTS) for row in rows]
-    cursor, strap_ys, labels = draw_rows(drawing, rows, layouts, reaching, bars[1] - 4000)
+    cursor, strap_ys, labels = draw_rows(drawing, rows, layouts, reaching, bars[1] - LEAD // 2 - SHIELD_REACH - 2000)
     for net, (x, y) in landings.items():
         strap_ys[net].append(y)
 
     # both summing-node straps run to the edge, placed evenly about the unit row's centre
-    edge = switches[0].taps[1] + 3500
     switch_layouts = []
     for row in switches:
         spans, top_tracks, bottom_tracks = strap_tracks(row, switch_trunks, {}, PORTS)
         net = row.name[4:]
         spans[net, "bottom"] = (spans[net, "bottom"][0], edge, spans[net, "bottom"][2])
         switch_layouts.append((spans, top_tracks, bottom_tracks))
+    # The two rows are alike and stand apart, so that each summing node's strap sees only its own phi1eb.
     trial = Drawing("trial")
-    _, trial_ys, _ = draw_rows(trial, switches, switch_layouts, switch_trunks, 0)
+    _, trial_ys, _ = draw_rows(trial, switches[:1], switch_layouts[:1], switch_trunks, 0)
     centre_y = -PITCH_Y - UNIT_L // 2
-    start = snap(centre_y - (trial_ys["topp"][0] + trial_ys["topn"][0]) / 2)
-    _, switch_ys, switch_labels = draw_rows(drawing, switches, switch_layouts, switch_trunks, start)
+    switch_ys, switch_labels = {}, {}
+    for row, layout, sign in zip(switches, switch_layouts, (1, -1)):
+        strap_y = centre_y + sign * SWITCH_SPREAD
+        _, ys, row_labels = draw_rows(drawing, [row], [layout], switch_trunks, strap_y - trial_ys["topp"][0])
+        for net, values in ys.items():
+            switch_ys.setdefault(net, []).extend(values)
+        for net, place in row_labels.items():
+            switch_labels.setdefault(net, place)
     # these trunks cross the lower bar on their way down, so they cross the upper one too
     for net, xs in switch_trunks.items():
         for x in xs:
             trunk(drawing, x, switch_ys[net] + strap_ys.get(net, []) + [bars[0] + LEAD // 2 + 1000])
 
-    # summing-node verticals: each bar turns at the edge and runs to its strap, where it drops to met2
-    x_edge = edge - 500
-    for net, bar_y in (("topp", bars[0]), ("topn", bars[1])):
+    # summing-node verticals: each bar turns at the edge, drops to its switch's strap on the way and ends
+    # at its pin, the two pins PIN_PITCH apart about the unit row's centre
+    for net, bar_y, sign in (("topp", bars[0], 1), ("topn", bars[1], -1)):
         strap_y = switch_ys[net][0]
-        drawing.box("met5", -PITCH_X * 3 - LEAD, bar_y - LEAD // 2, x_edge + LEAD // 2, bar_y + LEAD // 2)
-        drawing.box("met5", x_edge - LEAD // 2, min(bar_y, strap_y), x_edge + LEAD // 2, max(bar_y, strap_y))
+        pin_y = centre_y + sign * PIN_PITCH // 2
+        drawing.box("met5", -PITCH_X * 3 - LEAD // 2, bar_y - LEAD // 2, x_edge + LEAD // 2, bar_y + LEAD // 2)
+        drawing.box("met5", x_edge - LEAD // 2, min(bar_y, pin_y) - LEAD // 2, x_edge + LEAD // 2,
+                    max(bar_y, pin_y) + LEAD // 2)
         via_stack(drawing, x_edge, strap_y)
-        pin(drawing, 72, net, x_edge, strap_y)
+        pin(drawing, 72, net, x_edge, pin_y)
+
+    for net in ("outp", "outn"):
+        for y in strap_ys[net]:
+            drawing.box("met3", x_edge - 300, y - 200, x_edge + 300, y + 200)
+        pin(drawing, 70, net, x_edge, strap_ys[net][0])
 
     # the vss trunks end on the dummies' met3 at both ends of the array
     for x in trunks["vss"]:
-        strap_ys["vss"].append(bars[1] - LEAD // 2 - 1000)
+        strap_ys["vss"].append(bars[1] - LEAD // 2 - SHIELD_REACH)
     for net, xs in trunks.items():
         for x in xs:
             trunk(drawing, x, strap_ys[net])
@@ -337,7 +359,7 @@ def main():
     drawing.box("met2", labels["phi1e"][0] - 300, labels["phi1e"][1] - 300, labels["phi1e"][0] + 300,
                 labels["phi1e"][1] + 300)
     for net in PORTS:
-        if net in ("topp", "topn"):
+        if net in ("topp", "topn", "outp", "outn"):
             continue
         x, y = labels.get(net) or switch_labels[net]
         drawing.label(net, x, y)

@@ -21,7 +21,7 @@ PITCH_X = UNIT_W + GAP_X
 PITCH_Y = UNIT_L + CHANNEL
 TAB_OFFSET = 4800      # a top plate's via4 from the unit's centre, towards its lead's column gap
 SHIELD_W = 1200        # met3 of a dummy across the bar, over the neck below it
-SHIELD_REACH = 3000    # how far that shield runs beyond the bar
+SHIELD_REACH = 6000    # how far that shield runs beyond the bar
 SWITCH_SPREAD = 11000  # each summing node's strap from the unit row's centre
 LEAD = 1600            # met5 leads and bars, the layer's minimum width
 PIN_PITCH = 4800       # between the summing-node pins, as the routes over the core need it
@@ -241,6 +241,12 @@ def draw_array(drawing, top):
                 drawing.box("met5", min(x0, x1) - LEAD // 2, min(y0, y1) - LEAD // 2, max(x0, x1) + LEAD // 2,
                             max(y0, y1) + LEAD // 2)
 
+    # A rail beyond each bar joins the dummies' shields, so that no met3 lies under a lead in a gap.
+    for bar_y, sign in ((bars[0], 1), (bars[1], -1)):
+        end = bar_y + sign * (LEAD // 2 + SHIELD_REACH)
+        metal3.insert(db.Box(snap(unit_x(0)) - SHIELD_W // 2, end, snap(unit_x(COLUMNS - 1)) + SHIELD_W // 2,
+                             end - sign * 500))
+
     drawing.region("met3", metal3.merged())
     drawing.region("met4", metal4.merged())
     left = snap(unit_x(0)) - half_w
@@ -249,7 +255,7 @@ def draw_array(drawing, top):
 
 
 def dummy(drawing, metal3, metal4, capm, row, column, bars):
-    """A dummy unit with both plates on vss, joined to its neighbours in met3 across the gaps and channels.
+    """A dummy unit with both plates on vss, joined to the others in met3 by the rails and across the channels.
 
     A dummy above or below the units carries a met3 shield across the bar, over the neck that passes under it."""
     x = capm.center().x
@@ -263,8 +269,6 @@ def dummy(drawing, metal3, metal4, capm, row, column, bars):
         edge = capm.top if row == 0 else capm.bottom
         bar_y = bars[0] if row == 0 else bars[1]
         metal3.insert(db.Box(x - SHIELD_W // 2, edge, x + SHIELD_W // 2, bar_y + sign * (LEAD // 2 + SHIELD_REACH)))
-        if column + 1 < COLUMNS:
-            metal3.insert(db.Box(x, capm.center().y - 500, x + PITCH_X, capm.center().y + 500))
         tab_y = edge
     via_y = tab_y + sign * 800
     metal4.insert(db.Box(x - 1300, tab_y, x + 1300, tab_y + sign * 1200))

@@ -1,5 +1,7 @@
 * Bench fixtures shared by the stage decks
 
+.include ../ip/routes.spice
+
 * next stage: 0.6 pF a side behind a transmission gate that tracks in phi2, low-Vt like this stage's sampler
 .subckt next_stage vdd vss in vcm phi2 phi2b
 XMN in phi2 hold vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -51,6 +53,7 @@ Xbias vdd vss ibias vbn vbp vbnc vbpc bias
 Xsampler vdd vss vcm vcm vrefp vrefn vcm topp topn outp outn phi1 phi1b phi1e phi1eb phi2 phi2b phi2d
 + vss vss vss vss vss vss sampler
 Xcore vdd vss topn topp outp outn vcm cmc tr tg phi1 phi1b phi2 phi2b t4 t3 t2 t1 t0 vbn vbp vbnc vbpc core
+Xroutes topp topn outp outn vss sampler_core_routes
 Lsvp outp topp 1G
 Ltg tr tg 1G
 Lsvn outn topn 1G

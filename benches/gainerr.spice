@@ -52,6 +52,7 @@ Xbias vdd 0 ibias vbn vbp vbnc vbpc bias
 Xsampler vdd 0 vinp vinn vrefp vrefn vcm topp topn outp outn phi1 phi1b phi1e phi1eb phi2 phi2b phi2d
 + 0 0 0 0 0 0 sampler
 Xcore vdd 0 topn topp outp outn vcm cmc tr tg phi1 phi1b phi2 phi2b t4 t3 t2 t1 t0 vbn vbp vbnc vbpc core
+Xroutes topp topn outp outn 0 sampler_core_routes
 
 * Next stage
 Xnextp vdd 0 outp vcm phi2 phi2b next_stage

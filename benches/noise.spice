@@ -32,6 +32,7 @@ Rref2 vsup ibias2 1meg
 Xssampler vdd 0 sinp vcm vrefp vrefn vcm stopp stopn soutp soutn sphi1 sphi1b sphi1e sphi1eb sphi2 sphi2b sphi2d
 + 0 0 0 0 0 0 sampler
 Xscore vdd 0 stopn stopp soutp soutn vcm scmc str stg sphi1 sphi1b sphi2 sphi2b st4 st3 st2 st1 st0 svbn svbp svbnc svbpc core
+Xsroutes stopp stopn soutp soutn 0 sampler_core_routes
 Lstp stopp vcm 1G
 Lstg str stg 1G
 Lstn stopn vcm 1G

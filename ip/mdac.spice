@@ -1,6 +1,7 @@
 * First pipeline stage: leaves wired together, with the decision logic in d_cosim
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include routes.spice
 
 .subckt mdac vdd vss vinp vinn vrefp vrefn vcm clk ibias t4 t3 t2 t1 t0 rst_n outp outn code2 code1 code0
 + phi2 phi2b
@@ -22,6 +23,9 @@ xcmp5 vdd vss vinp vinn r6 r1 strobe q5 comparator
 xsampler vdd vss vinp vinn vrefp vrefn vcm topp topn outp outn phi1 phi1b phi1e phi1eb phi2 phi2b phi2d
 + dp2 dp1 dp0 dn2 dn1 dn0 sampler
 xcore vdd vss topn topp outp outn vcm cmc tr tg phi1 phi1b phi2 phi2b t4 t3 t2 t1 t0 vbn vbp vbnc vbpc core
+
+* Routes between the sampler and the core, which lie in neither extraction: an estimate
+xroutes topp topn outp outn vss sampler_core_routes
 
 * Decision logic. The first node of a d_cosim vector is its MSB.
 ain [rst_n latch q5 q4 q3 q2 q1 q0] [d_rst_n d_latch d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] logic_in

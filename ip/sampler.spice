@@ -60,17 +60,20 @@ xglob lo lob vdd vss sampler_inv wn=1.5 wp=3
 + phi2d dp2 dp1 dp0 dn2 dn1 dn0
 
 * Capacitor units, 300 fF each at nominal (12 x 12.17 um), top plate first
-* Unit 3 of each side, the one that flips around in phi2, is one 5 nm grid step shorter: the gain
-* 1 + (C0 + C1 + C2)/C3 rises by about 0.03%, which offsets the loop's finite gain at +-0.8 V of residue
-* (82.6 dB at ss, 0 C, about -0.035%), so mismatch spreads around 4 and not around 0.9996 of it
+* Unit 3 of each side, the one that flips around in phi2, is a little larger in area: the gain
+* 1 + (C0 + C1 + C2)/C3 sits about 0.03% above 4, which offsets the loop's finite gain at +-0.8 V of residue
+* (82.6 dB at ss, 0 C, about -0.035%), so mismatch spreads around 4 and not around 0.9996 of it. It began one
+* 5 nm grid step shorter (12 x 12.165 um). On the extracted array the mean of the gain error moved up by 0.002
+* to 0.005%, and 12.08 x 12.085 um, the same perimeter with 0.0047% more area, takes about 0.0035% of gain
+* back, a finer step than one of l alone (0.031%).
 xcp0 topp bp0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.17
 xcp1 topp bp1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.17
 xcp2 topp bp2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.17
-xcp3 topp bp3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.165
+xcp3 topp bp3 sky130_fd_pr__cap_mim_m3_1 w=12.08 l=12.085
 xcn0 topn bn0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.17
 xcn1 topn bn1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.17
 xcn2 topn bn2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.17
-xcn3 topn bn3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12.165
+xcn3 topn bn3 sky130_fd_pr__cap_mim_m3_1 w=12.08 l=12.085
 
 * Top plates to vcm until the sampling instant, through a lone p switch. The
 * part of a switch's channel charge that stays on the top plate depends on the

@@ -12,7 +12,8 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/sampler.gds"
 
 # Array: one row of eight units between two rows of dummies, with a dummy at each end. Left to right the
 # units alternate P N N P N P P N, so both sides share a centroid and the N side is the P side mirrored.
-UNIT_W, UNIT_L, FLIP_L = 12000, 12170, 12165
+UNIT_W, UNIT_L = 12000, 12170
+FLIP_W, FLIP_L = 12080, 12085   # the flip-around unit, as in the schematic
 ORDER = ["p0", "n2", "n1", "p3", "n3", "p1", "p2", "n0"]
 COLUMNS = len(ORDER) + 2
 GAP_X = 4600           # capm to capm across a column gap, which carries a lead through a dummy row
@@ -209,7 +210,8 @@ def draw_array(drawing, top):
             position = column - 1
             active = row == 1 and 0 <= position < len(ORDER)
             unit = ORDER[position] if active else None
-            capm = mim_unit(drawing, x - half_w, x + half_w, capm_top, FLIP_L if unit and unit[1] == "3" else UNIT_L)
+            width, length = (FLIP_W, FLIP_L) if unit and unit[1] == "3" else (UNIT_W, UNIT_L)
+            capm = mim_unit(drawing, x - width // 2, x + width // 2, capm_top, length)
             metal3.insert(capm.enlarged(PLATE_ENCLOSURE, PLATE_ENCLOSURE))
             if not active:
                 dummy(drawing, metal3, metal4, capm, row, column, bars)

@@ -24,7 +24,8 @@ TAB_OFFSET = 4800      # a top plate's via4 from the unit's centre, towards its 
 SHIELD_W = 1200        # met3 of a dummy across the bar, over the neck below it
 SHIELD_REACH = 6000    # how far that shield runs beyond the bar
 SWITCH_SPREAD = 11000  # each summing node's strap from the unit row's centre
-LEAD = 1600            # met5 leads and bars, the layer's minimum width
+LEAD = 1600            # met5 leads, the layer's minimum width
+BAR = 500              # met4 bars, which the leads join through a via4: a narrow bar has less fringe to ground
 PIN_PITCH = 4800       # between the summing-node pins, as the routes over the core need it
 BAR_GAP = 4000         # dummy capm to the centre of a summing-node bar
 VIA4 = 800
@@ -178,17 +179,13 @@ def place_trunks(rows, pinned):
     return trunks
 
 
-def via_stack(drawing, x, y, top="met5"):
-    """From a met2 strap up to met4 or met5 at one point."""
+def via_stack(drawing, x, y):
+    """From a met2 strap up to met4 at one point."""
     drawing.square("via2", x, y, 200)
     drawing.box("met3", x - 400, y - 250, x + 400, y + 250)
     for dx in (-200, 200):
         drawing.square("via3", x + dx, y, 200)
     drawing.box("met4", x - 500, y - 300, x + 500, y + 300)
-    if top == "met5":
-        drawing.square("met4", x, y, VIA4 + 400)
-        drawing.square("via4", x, y, VIA4)
-        drawing.square("met5", x, y, LEAD)
 
 
 def pin(drawing, layer, net, x, y):
@@ -196,7 +193,7 @@ def pin(drawing, layer, net, x, y):
 
 
 def draw_array(drawing, top):
-    """Units, dummies, bottom-plate necks, and the met5 leads and bars of the top plates.
+    """Units, dummies, bottom-plate necks, and the met5 leads of the top plates.
 
     Returns the y of the two bars, each bottom plate's landing and the array's x extent."""
     rows_y = [top - row * PITCH_Y for row in range(3)]
@@ -242,6 +239,8 @@ def draw_array(drawing, top):
             for x0, y0, x1, y1 in ((tab_x, via_y, tab_x, jog_y), (tab_x, jog_y, gap, jog_y), (gap, jog_y, gap, bar_y)):
                 drawing.box("met5", min(x0, x1) - LEAD // 2, min(y0, y1) - LEAD // 2, max(x0, x1) + LEAD // 2,
                             max(y0, y1) + LEAD // 2)
+            drawing.square("via4", gap, bar_y, VIA4)
+            metal4.insert(db.Box(gap - 600, bar_y - 600, gap + 600, bar_y + 600))
 
     # A rail beyond each bar joins the dummies' shields, so that no met3 lies under a lead in a gap.
     for bar_y, sign in ((bars[0], 1), (bars[1], -1)):
@@ -282,7 +281,7 @@ def dummy(drawing, metal3, metal4, capm, row, column, bars):
 
 def main():
     drawing = Drawing("sampler")
-    for name, spec in (("via4", (71, 44)), ("met5", (72, 20)), ("met3_label", (70, 5)), ("met5_label", (72, 5))):
+    for name, spec in (("via4", (71, 44)), ("met5", (72, 20))):
         drawing.layers[name] = drawing.layout.layer(*spec)
     bars, landings, (left, right) = draw_array(drawing, 0)
 
@@ -341,11 +340,11 @@ def main():
     for net, bar_y, sign in (("topp", bars[0], 1), ("topn", bars[1], -1)):
         strap_y = switch_ys[net][0]
         pin_y = centre_y + sign * PIN_PITCH // 2
-        drawing.box("met5", -PITCH_X * 3 - LEAD // 2, bar_y - LEAD // 2, x_edge + LEAD // 2, bar_y + LEAD // 2)
-        drawing.box("met5", x_edge - LEAD // 2, min(bar_y, pin_y) - LEAD // 2, x_edge + LEAD // 2,
-                    max(bar_y, pin_y) + LEAD // 2)
+        drawing.box("met4", -PITCH_X * 3 - 600, bar_y - BAR // 2, x_edge + BAR // 2, bar_y + BAR // 2)
+        drawing.box("met4", x_edge - BAR // 2, min(bar_y, pin_y) - BAR // 2, x_edge + BAR // 2,
+                    max(bar_y, pin_y) + BAR // 2)
         via_stack(drawing, x_edge, strap_y)
-        pin(drawing, 72, net, x_edge, pin_y)
+        pin(drawing, 71, net, x_edge, pin_y)
 
     for net in ("outp", "outn"):
         for y in strap_ys[net]:

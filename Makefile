@@ -84,6 +84,7 @@ test: python-packages logic layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run -j 1 signoff/core.toml
+	signoff run -j 1 signoff/sampler.toml
 	signoff run signoff/mdac.toml
 
 clean:

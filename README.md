@@ -95,7 +95,7 @@ line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failin
 |---|---|
 | `python3 -m pip install -r requirements.txt` | installs the Python packages that the measurement code and the tests need (NumPy and pytest), as `.ci/run` does. Run it first on a fresh machine. |
 | `make` | builds the logic's d_cosim library and runs the whole stage at tt, printing each conversion's input, code, residue and reference |
-| `make test` | the test command: builds the logic and the core's GDS, runs pytest on the measurement code and the logic, then `signoff run` on `signoff/core.toml` (the drawn core) and on `signoff/mdac.toml` |
+| `make test` | the test command: builds the logic and the drawn blocks' GDS, runs pytest on the measurement code and the logic, then `signoff run` on `signoff/core.toml` and `signoff/sampler.toml` (the drawn core and sampler) and on `signoff/mdac.toml` |
 | `make trim` | reruns the trim rule at the three process corners and rewrites `benches/trim_codes.spice` |
 | `make flow` | takes the decision logic through the stock OpenROAD flow on sky130hd into `build/flow` and prints its worst setup and hold slack over the slow and fast corners and its routing and antenna violations, as the sign-off bench `flow` does |
 | `make once` | runs kept in the design notes and not in CI (DAC select timing) |
@@ -108,13 +108,13 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
 | Path | Contents |
 |---|---|
-| `ip/` | the blocks: core (`ota`, `trim`, `cmfb`, `gateshift`), bias, sampler, comparator, ladder, clkgen, and the top `mdac.spice` |
+| `ip/` | the blocks: core (`ota`, `trim`, `cmfb`, `gateshift`), bias, sampler, comparator, ladder, clkgen, the top `mdac.spice`, and `routes.spice`, the estimated routes between the drawn sampler and core |
 | `rtl/` | decision logic and its d_cosim wrapper |
 | `flow/` | the logic's flow: its stock-flow configuration, SDC, run script and final timing |
 | `benches/` | ngspice decks, one per bench of `signoff/mdac.toml`, the block decks, and the generated trim table |
 | `model/` | the stage's real-number SystemVerilog model |
 | `mdac/` | measurement code (residue rebuild, settling time, gain error, noise sum, comparator offset, SNDR and DNL), the trim rule, and the command benches `model`, `linearity` and `logic` |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `layout/` | the core's drawing script (klayout.db) and its picture's renderer; `doc/core_layout.png` is the picture |
+| `layout/` | the drawing scripts of the core and the sampler (klayout.db) on their shared primitives, and the pictures' renderer; `doc/core_layout.png` and `doc/sampler_layout.png` are the pictures |
 | `doc/datasheet.rst` | the datasheet, with its plots beside it; `doc/plots.py` draws them (`make plots`) |
-| `signoff/` | the locked limits, the sign-off configurations of the stage and of the drawn core, and the pending list |
+| `signoff/` | the locked limits, the sign-off configurations of the stage and of the drawn core and sampler, and the pending list |

@@ -318,22 +318,29 @@ def main():
         net = row.name[4:]
         spans[net, "bottom"] = (spans[net, "bottom"][0], edge, spans[net, "bottom"][2])
         switch_layouts.append((spans, top_tracks, bottom_tracks))
-    # The two rows are alike and stand apart, so that each summing node's strap sees only its own phi1eb.
+    # The topn row is the topp row mirrored about the unit row's centre, so that each summing node's
+    # vertical passes its own switch exactly as the other does.
     trial = Drawing("trial")
     _, trial_ys, _ = draw_rows(trial, switches[:1], switch_layouts[:1], switch_trunks, 0)
     centre_y = -PITCH_Y - UNIT_L // 2
-    switch_ys, switch_labels = {}, {}
-    for row, layout, sign in zip(switches, switch_layouts, (1, -1)):
-        strap_y = centre_y + sign * SWITCH_SPREAD
-        _, ys, row_labels = draw_rows(drawing, [row], [layout], switch_trunks, strap_y - trial_ys["topp"][0])
-        for net, values in ys.items():
-            switch_ys.setdefault(net, []).extend(values)
-        for net, place in row_labels.items():
-            switch_labels.setdefault(net, place)
-    # these trunks cross the lower bar on their way down, so they cross the upper one too
+    cursor = centre_y + SWITCH_SPREAD - trial_ys["topp"][0]
+    _, switch_ys, switch_labels = draw_rows(drawing, switches[:1], switch_layouts[:1], switch_trunks, cursor)
+    mirror = Drawing("mirror")
+    _, ys, row_labels = draw_rows(mirror, switches[1:], switch_layouts[1:], switch_trunks, cursor)
+    flip = db.Trans(db.Trans.M0, 0, 2 * centre_y)
+    for index in mirror.layout.layer_indexes():
+        target = drawing.layout.layer(mirror.layout.get_info(index))
+        for shape in mirror.cell.shapes(index).each():
+            drawing.cell.shapes(target).insert(shape, flip)
+    for net, values in ys.items():
+        switch_ys.setdefault(net, []).extend(2 * centre_y - y for y in values)
+    for net, (x, y) in row_labels.items():
+        switch_labels.setdefault(net, (x, 2 * centre_y - y))
+    # Each of these trunks crosses both bars, so that it couples to the two summing nodes alike.
+    beyond = [bars[0] + LEAD // 2 + 1000, bars[1] - LEAD // 2 - 1000]
     for net, xs in switch_trunks.items():
         for x in xs:
-            trunk(drawing, x, switch_ys[net] + strap_ys.get(net, []) + [bars[0] + LEAD // 2 + 1000])
+            trunk(drawing, x, switch_ys[net] + strap_ys.get(net, []) + beyond)
 
     # summing-node verticals: each bar turns at the edge, drops to its switch's strap on the way and ends
     # at its pin, the two pins PIN_PITCH apart about the unit row's centre

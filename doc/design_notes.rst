@@ -1014,3 +1014,118 @@ steeper cascode (L = 2) makes it worse, as recorded above.
 
 The edges and codes above are the schematic's before the N cascodes were lengthened. With the longer N cascodes
 the rule, run on the extracted core, chose 17, 20 and 15 (tt, ss, ff), so the string is 56 units at tt.
+
+Drawn sampler
+-------------
+
+``layout/sampler.py`` draws the sampler on the shared primitives, and ``signoff/sampler.toml`` signs it off on its
+own: DRC (KLayout and Magic), LVS, extraction and the break-before-make row on ``benches/sampler_bbm.spice``, a
+deck of the sampler alone with its phases from the bench. The stage's configuration lists its layout, so every
+bench that holds the sampler simulates the extracted netlist, and its schematic has lost its wire-load estimates.
+
+**Array.** The eight units sit in one row, left to right P0 N2 N1 P3 N3 P1 P2 N0, so both sides share a centroid
+and the N side is the P side mirrored about the centre. A ring of 22 dummy units surrounds the row: a full row
+above, a full row below and one at each end, with both plates on vss. The flip-around units P3 and N3 sit next
+to each other in the middle. Every P unit's top plate leaves through a via4 on a met4 tab beside its centre,
+then a met5 lead crosses the channel above the row, turns to the nearest column gap and runs up between two
+dummies to the topp bar. Every N unit does the same downwards to the topn bar. All eight leads have the same
+shape and length (about 23 um of met5). The bars are met4, 0.5 um wide, because a narrow bar has less fringe to
+the substrate than a 1.6 um met5 one. They run to the block's right edge, where each turns towards the middle
+and drops to its top-plate switch on the way to its pin.
+
+**Shielding.** The top-plate wiring never runs beside a bottom-plate net. Each bottom plate leaves through a
+met3 stub under its unit's centre and a met2 neck that runs straight down under the dummy below, so the dummy's
+grounded met3 lies between the neck and everything above it. Where the topn bar crosses the necks, each dummy
+of the lower row carries a strip of its grounded met3 across the bar, over the neck. The upper row has the same
+strips, so both bars see the same crossings. Below the array the necks become met3 trunks into the switch rows.
+No met3 lies under a lead where it passes between two dummies: the dummies are joined by rails beyond the bars.
+
+**Switches and drivers.** The tracking, DAC, flip-around and reset switches are two rows under the array, the
+N side's devices the mirror of the P side's, each unit's switches under its own trunk. The three break-before-make
+drivers sit in a pair of rows below them. The two top-plate switches are rows of their own at the right of the
+array, the topn row the topp row mirrored about the unit row's centre, so that each summing node passes its own
+switch exactly as the other does.
+
+Floor plan
+~~~~~~~~~~
+
+The core's summing-node pins (the input pair's inn and inp trunks) lie in the middle of the core, 46 um from its
+left edge and 164 um below its top, and its outputs' nearest trunks lie 30 um (outp) and 51 um (outn) from that
+edge. No edge of the core carries them, and the core keeps its drawing, so the pins of the two blocks
+cannot meet at abutment. The sampler abuts the core's left edge instead, with its summing-node pins at that edge
+4.8 um apart and centred on the core's input pair, and its output straps running out to the same edge. The
+sampler (185.2 x 145.2 um) then spans the core's height from 132 to 277 um below its top. What remains between
+the cells are four straight routes over the core on met4, which no extraction holds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Route
+     - Length
+     - Estimate in ``ip/routes.spice``
+   * - topp to inn
+     - 46 um, 0.5 um wide
+     - 4.0 fF to the core's supply and bias nets, 0.9 fF to topn, 0.21 fF to outp
+   * - topn to inp
+     - 48 um, 0.5 um wide
+     - 3.7 fF to supply and bias, 0.21 fF to outp
+   * - outp
+     - 30 um, 0.4 um wide
+     - 1.9 fF to ground, 1.5 fF to outn
+   * - outn
+     - 51 um, 0.4 um wide
+     - 4.3 fF to ground
+
+The figures are Magic's for those routes drawn over the core's layout (a scratch GDS, not committed). They sit in
+``ip/routes.spice``, which ``ip/mdac.spice`` and the benches that wire the sampler and core themselves (the
+amplify-phase fixture, gainerr and the noise bench's second stage) instantiate. Both summing-node routes cross
+the core's outp trunks, and topp's coupling to outp adds to the P side's feedback capacitance while topn's
+takes the same from the N side, so to first order they cancel in the differential gain.
+
+Parasitics read from the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff extract signoff/sampler.toml sampler`` of the final drawing:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Coupling
+     - topp
+     - topn
+   * - to its own output, to the other output
+     - none extracted
+     - none extracted
+   * - to the other side's bottom plates, in all
+     - 0.015 fF
+     - 0.094 fF (bp3 0.043, bp2 0.030, bp1 0.019)
+   * - to vrefp, vrefn, the DAC drivers' gates
+     - none extracted
+     - none extracted
+   * - to the other summing node
+     - 1.12 fF
+     - 1.12 fF
+   * - to phi1eb, vdd, vcm
+     - 0.387, 1.513, 1.178 fF
+     - 0.387, 1.519, 1.184 fF
+   * - top-plate wiring to ground (leads, bar, vertical, switch strap)
+     - 25.5 fF
+     - 25.5 fF
+   * - the same with the route over the core
+     - 29.5 fF
+     - 29.2 fF
+
+The wiring figure comes from a Magic extraction of the drawing with the plates' via4s cut, so that the wiring
+is a net of its own. Each side stays under the 30 fF budget only with the narrow met4 bars (see the failures
+below). With 0.03 fF of top-to-output coupling worth 0.01% of gain, the array's own coupling to the outputs is
+nil, and the routes' 0.21 fF a side cancel between the sides as above. topn's 0.094 fF to the P side's bottom
+plates has no counterpart on topp: the N leads pass down through the lower dummy row 8 um from the P units'
+necks, which are open to them in the channel under the units. At 0.094 fF of 1200 fF it is worth well under
+0.01% of gain, and it was left.
+
+Magic also puts 12.9 fF between each unit's top and bottom plate beside the MIM device, about 84 aF/um2 of met4
+over met3 inside the capm, which the capm itself shields in silicon. The core's MIM capacitors carry the same
+(36.6 fF beside its 18.7 um load), so every extracted MIM is about 4% larger than drawn. Ratios hold, but the
+sampled-charge noise read from the extracted stage is probably about 2% optimistic.

@@ -44,6 +44,13 @@ LOOP = re.compile(r"^loop cextra=0 crossing_mhz=(\S+) pm=(\S+)\s*$", re.MULTILIN
 
 # Decks
 
+def top_level():
+    """ip/mdac.spice as text, its own relative includes pointed at ip/ and $ROOT written out."""
+    text = (ROOT / "ip/mdac.spice").read_text().replace("$ROOT", str(ROOT))
+    return re.sub(r"^\.include\s+(?![/$])(\S+)", lambda match: f".include {ROOT / 'ip' / match.group(1)}", text,
+                  flags=re.MULTILINE)
+
+
 def bench_deck(name, header, netlist, replacements=()):
     """A bench's own deck with the corner's header and netlist, and each (old, new) replaced exactly once."""
     text = (ROOT / "benches" / f"{name}.spice").read_text()
@@ -52,9 +59,8 @@ def bench_deck(name, header, netlist, replacements=()):
     # comes in whole with the path written out
     top = "$ROOT/ip/mdac.spice"
     if top in body:
-        body = re.sub(rf"^\.include\s+{re.escape(top)}\s*$",
-                      lambda match: (ROOT / "ip/mdac.spice").read_text().replace("$ROOT", str(ROOT)),
-                      body, count=1, flags=re.MULTILINE)
+        body = re.sub(rf"^\.include\s+{re.escape(top)}\s*$", lambda match: top_level(), body, count=1,
+                      flags=re.MULTILINE)
     body = body.replace("$ROOT", str(ROOT))
     body = re.sub(r"^\.include\s+(?![/$])(\S+)", lambda match: f".include {ROOT / 'benches' / match.group(1)}",
                   body, flags=re.MULTILINE)

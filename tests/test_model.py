@@ -201,6 +201,8 @@ def test_stage_deck_names_the_logic_library_by_its_path():
     assert "$ROOT" not in deck
     assert f'simulation="{model.ROOT}/build/cosim/mdac_cosim.so"' in deck
     assert deck.count(".subckt mdac ") == 1
+    assert f".include {model.ROOT / 'ip/routes.spice'}" in deck.splitlines()
+    assert ".include routes.spice" not in deck
     assert deck.count(".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice") == 1
 
 

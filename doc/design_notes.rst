@@ -1129,3 +1129,271 @@ Magic also puts 12.9 fF between each unit's top and bottom plate beside the MIM 
 over met3 inside the capm, which the capm itself shields in silicon. The core's MIM capacitors carry the same
 (36.6 fF beside its 18.7 um load), so every extracted MIM is about 4% larger than drawn. Ratios hold, but the
 sampled-charge noise read from the extracted stage is probably about 2% optimistic.
+
+Summing node and gain error, before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before is the committed stage with the sampler a schematic (extracted core), after is the final drawing with
+the sampler extracted and the routes' estimates in place. C and Cp are the noise bench's, at 85 C, from the
+corner's own netlist; noise is its row. The gain error is the gainerr bench over its 20 fixed-seed samples (mean,
+and the row's mean minus and plus three sigma) and its run without mismatch (nominal). Every figure comes from
+``signoff sim signoff/mdac.toml BENCH --corner CORNER -j 1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 10 10 10 14 22 10
+
+   * - Corner
+     - Netlist
+     - C (pF)
+     - Cp (fF)
+     - Noise (uV)
+     - Mean (%)
+     - Row (%)
+     - Nominal (%)
+   * - tt
+     - before
+     - 1.197
+     - 100.4
+     - 116.31
+     - +0.0102
+     - -0.0689 to +0.0894
+     - +0.0134
+   * - tt
+     - after
+     - 1.249
+     - 137.0
+     - 114.93
+     - +0.0249
+     - -0.0348 to +0.0847
+     - +0.0134
+   * - ss_cold
+     - before
+     - 1.356
+     - 100.6
+     - 109.05
+     - -0.0007
+     - -0.0899 to +0.0885
+     - +0.0078
+   * - ss_cold
+     - after
+     - 1.407
+     - 137.6
+     - 108.00
+     - +0.0162
+     - -0.0552 to +0.0875
+     - +0.0078
+   * - ff_hot
+     - before
+     - 1.049
+     - 100.5
+     - 124.64
+     - +0.0129
+     - -0.0625 to +0.0884
+     - +0.0147
+   * - ff_hot
+     - after
+     - 1.101
+     - 136.9
+     - 122.88
+     - +0.0268
+     - -0.0308 to +0.0844
+     - +0.0147
+
+Cp grows by 37 fF: 25.5 fF of top-plate wiring and 3.9 fF over the core a side, the two summing nodes' 2 fF to
+each other, and the top-plate switch's junction and the plates' own fringe, less the 5 fF wire-load estimate
+that the schematic carried. C grows by 4%, which is Magic's extra plate capacitance noted above, so the noise
+falls a little in these runs. A real 37 fF at ff_hot raises the sampled term by about 1.6%.
+
+The drawn array first moved the nominal gain error up by 0.0041% at tt and ff_hot and 0.0038% at ss_cold (flip-
+around units still 12 x 12.165 um). The flip-around units are now 12.08 x 12.085 um: the same perimeter, 0.0047%
+more area, about 0.0035% less gain, a step that one grid step of l (0.031%) cannot make. That put the nominal
+back on the schematic's figure at all three corners, to the digit.
+
+The ±0.003% window for the mean is out of reach with one geometry for the flip-around unit. Without mismatch
+the corners already lie 0.007% apart (ss_cold +0.0078%, ff_hot +0.0147%), and the figure is the worse of two
+slopes, the small-signal one 0.009 to 0.014% above the full-range one, so no shift brings every corner within
+0.003%. The best one would lower the gain by about 0.004% and leave about ±0.011%, at the cost of the ss_cold
+row's lower bound. The mean over the 20 samples also moves with the netlist: between the first drawing and
+the last the nominal moved by -0.0044% while the sample mean at ff_hot moved by +0.011% and sigma fell from
+0.026 to 0.019%. Sample by sample the values are unrelated between the two netlists, so the draws seem to follow
+the order of the devices in the extracted netlist, which every change of the drawing reshuffles. The mean of
+20 samples then carries a spread of about 0.005% of its own, more than the window, and the trim was set on the
+nominal, not on one draw. Every corner's row is met, with 0.012 to 0.016% to spare.
+
+Rows with the sampler drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench that holds the sampler, run once per corner on the final drawing (``signoff sim signoff/mdac.toml
+BENCH --corner CORNER -j 1``, extracted sampler and core), against the committed stage's clean-clone CI run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - Worst, before
+     - Worst, after
+     - Where, after
+   * - gain error, mean ± 3 sigma (limit ±0.1%)
+     - -0.090%
+     - +0.0875%
+     - ss_cold
+   * - gain error hot at low supply (±0.1%)
+     - -0.043%
+     - -0.0436%
+     - ss_cold
+   * - gate shift (±16 mV)
+     - -14.2 mV
+     - -14.8 mV
+     - ff_hot
+   * - noise at 85 C (130 uV)
+     - 124.6 uV
+     - 122.9 uV
+     - ff_hot
+   * - settling (90 ns)
+     - 56.5 ns
+     - 55.6 ns
+     - ff_hot, 85 C
+   * - stage error, every corner (0.5 LSB)
+     - 0.197 LSB
+     - 0.191 LSB
+     - ss_cold
+   * - power at tt (4 mW)
+     - 1.91 mW
+     - 1.91 mW
+     - tt
+   * - PSRR at 1 MHz, 20 samples (45 dB)
+     - 85.1 dB
+     - 83.3 dB
+     - ff_hot, sample 1
+   * - phase margin (55 deg)
+     - 63.3 deg
+     - 63.3 deg
+     - ff_hot, 0 C
+   * - common-mode phase margin (45 deg)
+     - 84.1 deg
+     - 84.1 deg
+     - ff_hot, 85 C
+   * - DAC break-before-make
+     - met
+     - met
+     - every corner
+   * - DNL of the model (0.5 LSB)
+     - 0.137 LSB
+     - 0.137 LSB
+     - tt
+   * - model against transistors, tt (1 mV)
+     - 0.128 mV
+     - 0.161 mV
+     - tt
+   * - SNDR of the model, stretch (68 dB)
+     - 70.2 dB
+     - 70.3 dB
+     - tt
+@@OTA@@
+
+CPU time of the runs above (user plus sys, one thread, seconds a run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gainerr (22 runs), before
+     - 528
+     - 528
+     - 525
+   * - gainerr (22 runs), after
+     - 663
+     - 676
+     - 603
+   * - noise, after
+     - 25
+     - 26
+     - 14
+   * - psrr (20 samples), after
+     - 60
+     - 58
+     - 55
+   * - settling (two temperatures), after
+     - 98
+     - 90
+     - 96
+   * - stage, after
+     - 202
+     - 194
+     - 182
+   * - stability, after
+     - 11
+     - 11
+     - 11
+   * - sampler_tb, after
+     - 11
+     - 11
+     - 11
+   * - ``signoff run -j 1 signoff/sampler.toml`` (DRC, LVS, extraction, sampler_bbm at three corners)
+     - 34 in all
+     -
+     -
+   * - linearity (command), after
+     - 94
+     -
+     -
+   * - model (command, two block runs at a time), after
+     - 279
+     -
+     -
+
+The gain-error runs grew by 15 to 28%: the extracted sampler holds 230 transistors and some 1,000 capacitors
+where the schematic held 8 capacitors and its switches. The machine was shared with other runs, so part of the
+spread is its own.
+
+Failures met
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Magic DRC: "MiM cap contact width < 0.32um" at every unit.
+     - A via4 over the capm's via3 field, which Magic reads as a malformed capm contact.
+     - The via4 stands on a met4 tab just beyond the capm.
+   * - The first drawing put 75 fF a side on the summing node.
+     - A grounded met4 sheet under all the met5 top-plate wiring: 68 aF/um2 and 83 aF/um of fringe from met5
+       to met4.
+     - Shields only where the wiring crosses a bottom-plate net: the dummies' met3 strips over the necks.
+   * - Narrower column gaps (2 um) raised the wiring from 27 to 32 fF.
+     - The leads ran 0.2 um from the dummies' plates.
+     - 4.6 um gaps.
+   * - The wiring (26.5 fF) and the route over the core (3.9 fF) came to 30.4 fF a side, over the 30 fF budget.
+     - 1.6 um met5 bars, whose fringe to the substrate is most of their capacitance.
+     - 0.5 um met4 bars joined to the leads by a via4: 25.5 fF, and 29.5 fF with the route.
+   * - topp coupled 0.39 fF to phi1eb and topn 0.21 fF; PSRR fell to 71.3 dB at ff_hot.
+     - The topn switch row was the topp row shifted, not mirrored, and the switch rows' trunks crossed only the
+       upper bar.
+     - The topn row mirrored about the unit row's centre and every such trunk run across both bars: 0.387 fF
+       each, PSRR 83.3 dB.
+   * - The sampler's own configuration failed its row: "clkgen has no layout yet".
+     - sampler_tb takes the phases from the clock generator, which is not drawn, and a drawn block's row must
+       hold that block alone.
+     - ``benches/sampler_bbm.spice``: the sampler alone, the phases from the bench through 50 ohm with 0.2 ns
+       edges, the same break-before-make checks.
+   * - The large DAC unit fault would have stopped failing the DNL row.
+     - Its patch changed the schematic only, and the stage now simulates the drawing.
+     - The patch draws the unit 1.1 times larger too, so LVS still matches.
+   * - The model and linearity benches stopped at their settling run: no ``benches/routes.spice``.
+     - The model inlines ``ip/mdac.spice`` into a deck under ``benches/`` and pointed its relative include there.
+     - ``mdac/model.py`` points the top level's own includes at ``ip/``, with a test.
+   * - The nominal gain error rose by about 0.004% at every corner.
+     - The drawn array's parasitics.
+     - Flip-around units of 12.08 x 12.085 um (see above).
+
+Left as it is: topn's 0.094 fF to the P side's bottom plates, and the asymmetric sample mean that the draws
+give, both above.

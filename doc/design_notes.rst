@@ -1291,7 +1291,14 @@ BENCH --corner CORNER -j 1``, extracted sampler and core), against the committed
      - 70.2 dB
      - 70.3 dB
      - tt
-@@OTA@@
+   * - open-loop gain after trim (80 dB)
+     - 83.75 dB
+     - 83.75 dB
+     - ss_cold, 85 C, 1.71 V
+   * - gain over the swing (74 dB)
+     - 75.53 dB
+     - 75.53 dB
+     - ss_cold, 85 C, 1.71 V
 
 CPU time of the runs above (user plus sys, one thread, seconds a run):
 
@@ -1331,6 +1338,10 @@ CPU time of the runs above (user plus sys, one thread, seconds a run):
      - 11
      - 11
      - 11
+   * - ota_ac (27 points), after
+     - 91
+     - 98
+     - 93
    * - sampler_tb, after
      - 11
      - 11
@@ -1387,7 +1398,8 @@ Failures met
        edges, the same break-before-make checks.
    * - The large DAC unit fault would have stopped failing the DNL row.
      - Its patch changed the schematic only, and the stage now simulates the drawing.
-     - The patch draws the unit 1.1 times larger too, so LVS still matches.
+     - The patch draws the unit 1.1 times larger too, so LVS still matches. On a patched copy the linearity
+       bench read 1.02 LSB at tt and missed the row, as it should.
    * - The model and linearity benches stopped at their settling run: no ``benches/routes.spice``.
      - The model inlines ``ip/mdac.spice`` into a deck under ``benches/`` and pointed its relative include there.
      - ``mdac/model.py`` points the top level's own includes at ``ip/``, with a test.

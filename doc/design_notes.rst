@@ -1347,7 +1347,7 @@ CPU time of the runs above (user plus sys, one thread, seconds a run):
      - 11
      - 11
    * - ``signoff run -j 1 signoff/sampler.toml`` (DRC, LVS, extraction, sampler_bbm at three corners)
-     - 34 in all
+     - 28 to 34 in all (two runs)
      -
      -
    * - linearity (command), after

@@ -36,7 +36,7 @@ $(COSIM_LIB): $(LOGIC_RTL)
 
 # Drawn blocks and their pictures, one klayout.db script each on layout/primitives.py
 PYTHON_EXE ?= python3
-DRAWN := core comparator ladder
+DRAWN := core sampler comparator ladder
 CORE_GDS := build/layout/core.gds
 
 # The scripts take seconds, so they run every time: a patched copy must never keep a stale GDS.
@@ -84,6 +84,7 @@ test: python-packages logic layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run -j 1 signoff/core.toml
+	signoff run -j 1 signoff/sampler.toml
 	signoff run -j 1 signoff/comparator.toml
 	signoff run -j 1 signoff/ladder.toml
 	signoff run signoff/mdac.toml

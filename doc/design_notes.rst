@@ -1553,3 +1553,398 @@ User plus sys time of ``/usr/bin/time`` around each command on this machine, wit
      - 
      - 
      - 
+
+Drawn sampler
+-------------
+
+``layout/sampler.py`` draws the sampler on the shared primitives, and ``signoff/sampler.toml`` signs it off on its
+own: DRC (KLayout and Magic), LVS, extraction and the break-before-make row on ``benches/sampler_bbm.spice``, a
+deck of the sampler alone with its phases from the bench. The stage's configuration lists its layout, so every
+bench that holds the sampler simulates the extracted netlist, and its schematic has lost its wire-load estimates.
+
+**Array.** The eight units sit in one row, left to right P0 N2 N1 P3 N3 P1 P2 N0, so both sides share a centroid
+and the N side is the P side mirrored about the centre. A ring of 22 dummy units surrounds the row: a full row
+above, a full row below and one at each end, with both plates on vss. The flip-around units P3 and N3 sit next
+to each other in the middle. Every P unit's top plate leaves through a via4 on a met4 tab beside its centre,
+then a met5 lead crosses the channel above the row, turns to the nearest column gap and runs up between two
+dummies to the topp bar. Every N unit does the same downwards to the topn bar. All eight leads have the same
+shape and length (about 23 um of met5). The bars are met4, 0.5 um wide, because a narrow bar has less fringe to
+the substrate than a 1.6 um met5 one. They run to the block's right edge, where each turns towards the middle
+and drops to its top-plate switch on the way to its pin.
+
+**Shielding.** The top-plate wiring never runs beside a bottom-plate net. Each bottom plate leaves through a
+met3 stub under its unit's centre and a met2 neck that runs straight down under the dummy below, so the dummy's
+grounded met3 lies between the neck and everything above it. Where the topn bar crosses the necks, each dummy
+of the lower row carries a strip of its grounded met3 across the bar, over the neck. The upper row has the same
+strips, so both bars see the same crossings. Below the array the necks become met3 trunks into the switch rows.
+No met3 lies under a lead where it passes between two dummies: the dummies are joined by rails beyond the bars.
+
+**Switches and drivers.** The tracking, DAC, flip-around and reset switches are two rows under the array, the
+N side's devices the mirror of the P side's, each unit's switches under its own trunk. The three break-before-make
+drivers sit in a pair of rows below them. The two top-plate switches are rows of their own at the right of the
+array, the topn row the topp row mirrored about the unit row's centre, so that each summing node passes its own
+switch exactly as the other does.
+
+Floor plan
+~~~~~~~~~~
+
+The core's summing-node pins (the input pair's inn and inp trunks) lie in the middle of the core, 46 um from its
+left edge and 164 um below its top, and its outputs' nearest trunks lie 30 um (outp) and 51 um (outn) from that
+edge. No edge of the core carries them, and the core keeps its drawing, so the pins of the two blocks
+cannot meet at abutment. The sampler abuts the core's left edge instead, with its summing-node pins at that edge
+4.8 um apart and centred on the core's input pair, and its output straps running out to the same edge. The
+sampler (185.2 x 145.2 um) then spans the core's height from 132 to 277 um below its top. What remains between
+the cells are four straight routes over the core on met4, which no extraction holds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Route
+     - Length
+     - Estimate in ``ip/routes.spice``
+   * - topp to inn
+     - 46 um, 0.5 um wide
+     - 4.0 fF to the core's supply and bias nets, 0.9 fF to topn, 0.21 fF to outp
+   * - topn to inp
+     - 48 um, 0.5 um wide
+     - 3.7 fF to supply and bias, 0.21 fF to outp
+   * - outp
+     - 30 um, 0.4 um wide
+     - 1.9 fF to ground, 1.5 fF to outn
+   * - outn
+     - 51 um, 0.4 um wide
+     - 4.3 fF to ground
+
+The figures are Magic's for those routes drawn over the core's layout (a scratch GDS, not committed). They sit in
+``ip/routes.spice``, which ``ip/mdac.spice`` and the benches that wire the sampler and core themselves (the
+amplify-phase fixture, gainerr and the noise bench's second stage) instantiate. Both summing-node routes cross
+the core's outp trunks, and topp's coupling to outp adds to the P side's feedback capacitance while topn's
+takes the same from the N side, so to first order they cancel in the differential gain.
+
+Parasitics read from the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff extract signoff/sampler.toml sampler`` of the final drawing:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Coupling
+     - topp
+     - topn
+   * - to its own output, to the other output
+     - none extracted
+     - none extracted
+   * - to the other side's bottom plates, in all
+     - 0.015 fF
+     - 0.094 fF (bp3 0.043, bp2 0.030, bp1 0.019)
+   * - to vrefp, vrefn, the DAC drivers' gates
+     - none extracted
+     - none extracted
+   * - to the other summing node
+     - 1.12 fF
+     - 1.12 fF
+   * - to phi1eb, vdd, vcm
+     - 0.387, 1.513, 1.178 fF
+     - 0.387, 1.519, 1.184 fF
+   * - top-plate wiring to ground (leads, bar, vertical, switch strap)
+     - 25.5 fF
+     - 25.5 fF
+   * - the same with the route over the core
+     - 29.5 fF
+     - 29.2 fF
+
+The wiring figure comes from a Magic extraction of the drawing with the plates' via4s cut, so that the wiring
+is a net of its own. Each side stays under the 30 fF budget only with the narrow met4 bars (see the failures
+below). With 0.03 fF of top-to-output coupling worth 0.01% of gain, the array's own coupling to the outputs is
+nil, and the routes' 0.21 fF a side cancel between the sides as above. topn's 0.094 fF to the P side's bottom
+plates has no counterpart on topp: the N leads pass down through the lower dummy row 8 um from the P units'
+necks, which are open to them in the channel under the units. At 0.094 fF of 1200 fF it is worth well under
+0.01% of gain, and it was left.
+
+Magic also puts 12.9 fF between each unit's top and bottom plate beside the MIM device, about 84 aF/um2 of met4
+over met3 inside the capm, which the capm itself shields in silicon. The core's MIM capacitors carry the same
+(36.6 fF beside its 18.7 um load), so every extracted MIM is about 4% larger than drawn. Ratios hold, but the
+sampled-charge noise read from the extracted stage is probably about 2% optimistic.
+
+Summing node and gain error, before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before is the committed stage with the sampler a schematic (extracted core), after is the final drawing with
+the sampler extracted and the routes' estimates in place. C and Cp are the noise bench's, at 85 C, from the
+corner's own netlist; noise is its row. The gain error is the gainerr bench over its 20 fixed-seed samples (mean,
+and the row's mean minus and plus three sigma) and its run without mismatch (nominal). Every figure comes from
+``signoff sim signoff/mdac.toml BENCH --corner CORNER -j 1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 10 10 10 14 22 10
+
+   * - Corner
+     - Netlist
+     - C (pF)
+     - Cp (fF)
+     - Noise (uV)
+     - Mean (%)
+     - Row (%)
+     - Nominal (%)
+   * - tt
+     - before
+     - 1.197
+     - 100.4
+     - 116.31
+     - +0.0102
+     - -0.0689 to +0.0894
+     - +0.0134
+   * - tt
+     - after
+     - 1.249
+     - 137.0
+     - 114.93
+     - +0.0249
+     - -0.0348 to +0.0847
+     - +0.0134
+   * - ss_cold
+     - before
+     - 1.356
+     - 100.6
+     - 109.05
+     - -0.0007
+     - -0.0899 to +0.0885
+     - +0.0078
+   * - ss_cold
+     - after
+     - 1.407
+     - 137.6
+     - 108.00
+     - +0.0162
+     - -0.0552 to +0.0875
+     - +0.0078
+   * - ff_hot
+     - before
+     - 1.049
+     - 100.5
+     - 124.64
+     - +0.0129
+     - -0.0625 to +0.0884
+     - +0.0147
+   * - ff_hot
+     - after
+     - 1.101
+     - 136.9
+     - 122.88
+     - +0.0268
+     - -0.0308 to +0.0844
+     - +0.0147
+
+Cp grows by 37 fF: 25.5 fF of top-plate wiring and 3.9 fF over the core a side, the two summing nodes' 2 fF to
+each other, and the top-plate switch's junction and the plates' own fringe, less the 5 fF wire-load estimate
+that the schematic carried. C grows by 4%, which is Magic's extra plate capacitance noted above, so the noise
+falls a little in these runs. A real 37 fF at ff_hot raises the sampled term by about 1.6%.
+
+The drawn array first moved the nominal gain error up by 0.0041% at tt and ff_hot and 0.0038% at ss_cold (flip-
+around units still 12 x 12.165 um). The flip-around units are now 12.08 x 12.085 um: the same perimeter, 0.0047%
+more area, about 0.0035% less gain, a step that one grid step of l (0.031%) cannot make. That put the nominal
+back on the schematic's figure at all three corners, to the digit.
+
+The ±0.003% window for the mean is out of reach with one geometry for the flip-around unit. Without mismatch
+the corners already lie 0.007% apart (ss_cold +0.0078%, ff_hot +0.0147%), and the figure is the worse of two
+slopes, the small-signal one 0.009 to 0.014% above the full-range one, so no shift brings every corner within
+0.003%. The best one would lower the gain by about 0.004% and leave about ±0.011%, at the cost of the ss_cold
+row's lower bound. The mean over the 20 samples also moves with the netlist: between the first drawing and
+the last the nominal moved by -0.0044% while the sample mean at ff_hot moved by +0.011% and sigma fell from
+0.026 to 0.019%. Sample by sample the values are unrelated between the two netlists, so the draws seem to follow
+the order of the devices in the extracted netlist, which every change of the drawing reshuffles. The mean of
+20 samples then carries a spread of about 0.005% of its own, more than the window, and the trim was set on the
+nominal, not on one draw. Every corner's row is met, with 0.012 to 0.016% to spare.
+
+Rows with the sampler drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench that holds the sampler, run once per corner on the final drawing (``signoff sim signoff/mdac.toml
+BENCH --corner CORNER -j 1``, extracted sampler and core), against the committed stage's clean-clone CI run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - Worst, before
+     - Worst, after
+     - Where, after
+   * - gain error, mean ± 3 sigma (limit ±0.1%)
+     - -0.090%
+     - +0.0875%
+     - ss_cold
+   * - gain error hot at low supply (±0.1%)
+     - -0.043%
+     - -0.0436%
+     - ss_cold
+   * - gate shift (±16 mV)
+     - -14.2 mV
+     - -14.8 mV
+     - ff_hot
+   * - noise at 85 C (130 uV)
+     - 124.6 uV
+     - 122.9 uV
+     - ff_hot
+   * - settling (90 ns)
+     - 56.5 ns
+     - 55.6 ns
+     - ff_hot, 85 C
+   * - stage error, every corner (0.5 LSB)
+     - 0.197 LSB
+     - 0.191 LSB
+     - ss_cold
+   * - power at tt (4 mW)
+     - 1.91 mW
+     - 1.91 mW
+     - tt
+   * - PSRR at 1 MHz, 20 samples (45 dB)
+     - 85.1 dB
+     - 83.3 dB
+     - ff_hot, sample 1
+   * - phase margin (55 deg)
+     - 63.3 deg
+     - 63.3 deg
+     - ff_hot, 0 C
+   * - common-mode phase margin (45 deg)
+     - 84.1 deg
+     - 84.1 deg
+     - ff_hot, 85 C
+   * - DAC break-before-make
+     - met
+     - met
+     - every corner
+   * - DNL of the model (0.5 LSB)
+     - 0.137 LSB
+     - 0.137 LSB
+     - tt
+   * - model against transistors, tt (1 mV)
+     - 0.128 mV
+     - 0.161 mV
+     - tt
+   * - SNDR of the model, stretch (68 dB)
+     - 70.2 dB
+     - 70.3 dB
+     - tt
+   * - open-loop gain after trim (80 dB)
+     - 83.75 dB
+     - 83.75 dB
+     - ss_cold, 85 C, 1.71 V
+   * - gain over the swing (74 dB)
+     - 75.53 dB
+     - 75.53 dB
+     - ss_cold, 85 C, 1.71 V
+
+CPU time of the runs above (user plus sys, one thread, seconds a run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gainerr (22 runs), before
+     - 528
+     - 528
+     - 525
+   * - gainerr (22 runs), after
+     - 663
+     - 676
+     - 603
+   * - noise, after
+     - 25
+     - 26
+     - 14
+   * - psrr (20 samples), after
+     - 60
+     - 58
+     - 55
+   * - settling (two temperatures), after
+     - 98
+     - 90
+     - 96
+   * - stage, after
+     - 202
+     - 194
+     - 182
+   * - stability, after
+     - 11
+     - 11
+     - 11
+   * - ota_ac (27 points), after
+     - 91
+     - 98
+     - 93
+   * - sampler_tb, after
+     - 11
+     - 11
+     - 11
+   * - ``signoff run -j 1 signoff/sampler.toml`` (DRC, LVS, extraction, sampler_bbm at three corners)
+     - 28 to 34 in all (two runs)
+     -
+     -
+   * - linearity (command), after
+     - 94
+     -
+     -
+   * - model (command, two block runs at a time), after
+     - 279
+     -
+     -
+
+The gain-error runs grew by 15 to 28%: the extracted sampler holds 230 transistors and some 1,000 capacitors
+where the schematic held 8 capacitors and its switches. The machine was shared with other runs, so part of the
+spread is its own.
+
+Failures met
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Magic DRC: "MiM cap contact width < 0.32um" at every unit.
+     - A via4 over the capm's via3 field, which Magic reads as a malformed capm contact.
+     - The via4 stands on a met4 tab just beyond the capm.
+   * - The first drawing put 75 fF a side on the summing node.
+     - A grounded met4 sheet under all the met5 top-plate wiring: 68 aF/um2 and 83 aF/um of fringe from met5
+       to met4.
+     - Shields only where the wiring crosses a bottom-plate net: the dummies' met3 strips over the necks.
+   * - Narrower column gaps (2 um) raised the wiring from 27 to 32 fF.
+     - The leads ran 0.2 um from the dummies' plates.
+     - 4.6 um gaps.
+   * - The wiring (26.5 fF) and the route over the core (3.9 fF) came to 30.4 fF a side, over the 30 fF budget.
+     - 1.6 um met5 bars, whose fringe to the substrate is most of their capacitance.
+     - 0.5 um met4 bars joined to the leads by a via4: 25.5 fF, and 29.5 fF with the route.
+   * - topp coupled 0.39 fF to phi1eb and topn 0.21 fF; PSRR fell to 71.3 dB at ff_hot.
+     - The topn switch row was the topp row shifted, not mirrored, and the switch rows' trunks crossed only the
+       upper bar.
+     - The topn row mirrored about the unit row's centre and every such trunk run across both bars: 0.387 fF
+       each, PSRR 83.3 dB.
+   * - The sampler's own configuration failed its row: "clkgen has no layout yet".
+     - sampler_tb takes the phases from the clock generator, which is not drawn, and a drawn block's row must
+       hold that block alone.
+     - ``benches/sampler_bbm.spice``: the sampler alone, the phases from the bench through 50 ohm with 0.2 ns
+       edges, the same break-before-make checks.
+   * - The large DAC unit fault would have stopped failing the DNL row.
+     - Its patch changed the schematic only, and the stage now simulates the drawing.
+     - The patch draws the unit 1.1 times larger too, so LVS still matches. On a patched copy the linearity
+       bench read 1.02 LSB at tt and missed the row, as it should.
+   * - The model and linearity benches stopped at their settling run: no ``benches/routes.spice``.
+     - The model inlines ``ip/mdac.spice`` into a deck under ``benches/`` and pointed its relative include there.
+     - ``mdac/model.py`` points the top level's own includes at ``ip/``, with a test.
+   * - The nominal gain error rose by about 0.004% at every corner.
+     - The drawn array's parasitics.
+     - Flip-around units of 12.08 x 12.085 um (see above).
+
+Left as it is: topn's 0.094 fF to the P side's bottom plates, and the asymmetric sample mean that the draws
+give, both above.

@@ -111,13 +111,13 @@ prerequisite that the main command misses fails CI.
 
 | Path | Contents |
 |---|---|
-| `ip/` | the blocks: core (`ota`, `trim`, `cmfb`, `gateshift`), bias, sampler, comparator, ladder, clkgen, and the top `mdac.spice` |
+| `ip/` | the blocks: core (`ota`, `trim`, `cmfb`, `gateshift`), bias, sampler, comparator, ladder, clkgen, the top `mdac.spice`, and `routes.spice`, the estimated routes between the drawn sampler and core |
 | `rtl/` | decision logic and its d_cosim wrapper |
 | `flow/` | the logic's flow: its stock-flow configuration, SDC, run script and final timing |
 | `benches/` | ngspice decks, one per bench of `signoff/mdac.toml`, the block decks, and the generated trim table |
 | `model/` | the stage's real-number SystemVerilog model |
 | `mdac/` | measurement code (residue rebuild, settling time, gain error, noise sum, comparator offset, SNDR and DNL), the trim rule, and the command benches `model`, `linearity` and `logic` |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `layout/` | the drawing scripts (klayout.db) of the core, the comparator and the ladder on a shared module of primitives, and the pictures' renderer; `doc/BLOCK_layout.png` are the pictures |
+| `layout/` | the drawing scripts (klayout.db) of the core, the sampler, the comparator and the ladder on a shared module of primitives, and the pictures' renderer; `doc/BLOCK_layout.png` are the pictures |
 | `doc/datasheet.rst` | the datasheet, with its plots beside it; `doc/plots.py` draws them (`make plots`) |
 | `signoff/` | the locked limits, the sign-off configurations of the stage and of each drawn block, and the pending list |

@@ -60,7 +60,7 @@ xglob lo lob vdd vss sampler_inv wn=1.5 wp=3
 + phi2d dp2 dp1 dp0 dn2 dn1 dn0
 
 * Capacitor units, 300 fF each at nominal (12 x 12.17 um), top plate first
-* Unit 3 of each side, the one that flips around in phi2, is a little larger in area: the gain
+* Unit 3 of each side, the one that flips around in phi2, is a little smaller in area: the gain
 * 1 + (C0 + C1 + C2)/C3 sits about 0.03% above 4, which offsets the loop's finite gain at +-0.8 V of residue
 * (82.6 dB at ss, 0 C, about -0.035%), so mismatch spreads around 4 and not around 0.9996 of it. It began one
 * 5 nm grid step shorter (12 x 12.165 um). On the extracted array the mean of the gain error moved up by 0.002

@@ -83,10 +83,11 @@ test: python-packages logic layout
 	python3 -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	signoff run -j 1 signoff/core.toml
-	signoff run -j 1 signoff/sampler.toml
-	signoff run -j 1 signoff/comparator.toml
-	signoff run -j 1 signoff/ladder.toml
+	# each drawn block on its own, three corners side by side, then the stage
+	signoff run -j 3 signoff/core.toml
+	signoff run -j 3 signoff/sampler.toml
+	signoff run -j 3 signoff/comparator.toml
+	signoff run -j 3 signoff/ladder.toml
 	signoff run signoff/mdac.toml
 
 clean:

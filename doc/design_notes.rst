@@ -1760,6 +1760,14 @@ the order of the devices in the extracted netlist, which every change of the dra
 20 samples then carries a spread of about 0.005% of its own, more than the window, and the trim was set on the
 nominal, not on one draw. Every corner's row is met, with 0.012 to 0.016% to spare.
 
+We then tried to centre the nominal on zero across the corners: flip-around units of 11.88 x 12.29 um, the
+units' own perimeter and 0.013% more area than 12.08 x 12.085 um. The nominal fell by 0.009% at ff_hot
+(+0.0056%), to -0.0053% at tt and to -0.0169% at ss_cold, where the full-range slope now sets the figure. With
+the new draw the ss_cold row read -0.108% (mean -0.016%, 3 sigma 0.093%) and missed, while tt read -0.089% and
+ff_hot -0.082% (``signoff sim signoff/mdac.toml gainerr --corner CORNER -j 2``, every block but bias and clkgen
+extracted). So the flip-around units stay at 12.08 x 12.085 um, and the mean stays outside the +-0.003% window:
++0.025% at tt, +0.016% at ss_cold and +0.027% at ff_hot in the draw of the runs above.
+
 Rows with the sampler drawn
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -25,6 +25,25 @@ is SystemVerilog (`rtl/`), run in ngspice through d_cosim and Verilator, with th
 and the DAC switches. `doc/design_notes.rst` explains the design choices and the failures met on the way, and
 `doc/design_review.rst` keeps the reviews of the plan and of the built stage.
 
+Four of the analog blocks are drawn, each by a short klayout.db script on the shared primitives of
+`layout/primitives.py`, and each is signed off on its own (DRC, LVS and one row on that block alone). Every bench
+that holds a drawn block simulates its extracted netlist (capacitance only), and the blocks not yet drawn run from
+their schematics.
+
+| Block | Netlist | Drawing | Own sign-off | Picture |
+|---|---|---|---|---|
+| core (amplifier, trim string, CMFB, gate shift) | `ip/core.spice` | `layout/core.py` | `signoff/core.toml` (open-loop gain) | `doc/core_layout.png` |
+| sampler (eight 300 fF units, switches, break-before-make drivers) | `ip/sampler.spice` | `layout/sampler.py` | `signoff/sampler.toml` (break-before-make) | `doc/sampler_layout.png` |
+| comparator, six in the stage | `ip/comparator.spice` | `layout/comparator.py` | `signoff/comparator.toml` (decisions at 5 mV) | `doc/comparator_layout.png` |
+| ladder (sixteen res_high_po segments, tap capacitors) | `ip/ladder.spice` | `layout/ladder.py` | `signoff/ladder.toml` (current) | `doc/ladder_layout.png` |
+| bias | `ip/bias.spice` | not drawn | none | |
+| clock generator | `ip/clkgen.spice` | not drawn | none | |
+| decision logic | `rtl/mdac_logic.sv` | placed and routed by the stock flow (`flow/`) | bench `flow` of `signoff/mdac.toml` | |
+
+The sampler abuts the core's left edge. Its summing-node and output routes still cross part of the core to reach
+its pins, so they lie in neither extraction, and `ip/routes.spice` puts an estimate of each into every bench that
+joins the two. The decision, select and code lines between cells carry estimated loads in `ip/mdac.spice`.
+
 ## Results
 
 The figures below come from the CI run (`make test`, which runs `signoff run signoff/mdac.toml`) at the corners

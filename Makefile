@@ -78,12 +78,12 @@ crossings: python-packages logic layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j 3 --out build/signoff/crossings
 	grep '^conversion ' build/signoff/crossings/spec/stage_overrange/*/run.log
 
-# What CI runs: the measurement code's tests, then sign-off, whole
+# What CI runs: the measurement code's tests, then sign-off of each drawn block on its own (three corners side
+# by side) and of the whole stage
 test: python-packages logic layout
 	python3 -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	# each drawn block on its own, three corners side by side, then the stage
 	signoff run -j 3 signoff/core.toml
 	signoff run -j 3 signoff/sampler.toml
 	signoff run -j 3 signoff/comparator.toml

@@ -26,9 +26,9 @@ common mode to vcm.
 The decision logic is SystemVerilog. In simulation it runs in ngspice through d_cosim and Verilator, and its
 outputs drive the DAC switches and the code pins through kit buffer cells. The clock generator derives the
 non-overlapping phases, the comparator strobe and the logic's latch from the one clock pin. The bias block is fed
-by a 20 uA reference current and is not self-biased. Only the amplifier core (amplifier, trim string, CMFB and
-gate shift) is drawn. Every figure below says whether it comes from the extracted core, from schematics or from
-the real-number model.
+by a 20 uA reference current and is not self-biased. The amplifier core (amplifier, trim string, CMFB and gate
+shift), the sampler, the comparator and the ladder are drawn, and the bias and the clock generator are not yet.
+Every figure below names the netlist that made it: the extracted blocks, schematics or the real-number model.
 
 Pins
 ----
@@ -153,7 +153,7 @@ Every figure in this sheet was simulated with the stage driven as below.
    * - start-up
      - from a 1 us supply ramp with every capacitor empty and no preset, the output common mode stays within
        5 mV and the residue within 0.5 LSB of their settled values from the seventh clock cycle after the
-       ramp at every corner (startup bench, extracted core). The other transient benches preset the CMFB and
+       ramp at every corner (startup bench, extracted sampler and core). The other transient benches preset the CMFB and
        the gate shift from an operating point to save time.
 
 The process corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and ff_hot
@@ -165,8 +165,9 @@ Timing
 
 One conversion takes one clock period. The times below are counted from the clock's falling edge (the middle of
 each swing) and come from the clock generator's deck at tt on its schematic
-(``signoff sim signoff/mdac.toml clkgen_tb --corner tt``), except the settling, which is the settling row's
-worst figure at tt on the extracted core.
+(``signoff sim signoff/mdac.toml clkgen_tb --corner tt``, the strobe loaded with 200 fF for the six drawn
+comparators), except the settling, which is the settling row's worst figure at tt in the CI run (whole stage,
+four blocks extracted).
 
 .. list-table::
    :header-rows: 1
@@ -188,8 +189,8 @@ worst figure at tt on the extracted core.
      - 4.9 ns
    * - phi2d rises, the DAC switches follow the selects
      - 5.8 ns
-   * - residue within 0.4 mV of its final value (56.3 ns after phi2, tt, 85 C)
-     - 61.2 ns
+   * - residue within 0.4 mV of its final value (50.7 ns after phi2, tt, 85 C)
+     - 55.6 ns
    * - clk rises
      - 100 ns
    * - phi2 falls, the next stage holds the residue
@@ -199,32 +200,39 @@ worst figure at tt on the extracted core.
    * - clk falls, next conversion
      - 200 ns
 
-At tt the strobe rises 1.04 ns after phi1e is off, and the non-overlap is 3.54 ns from phi1 to phi2 and
+At tt the strobe rises 1.08 ns after phi1e is off, and the non-overlap is 3.54 ns from phi1 to phi2 and
 0.59 ns from phi2 to phi1, counted where each switch's gates pass 10% or 90% of the supply. The rows below give
 the worst of these over the corners.
+
+The drawn comparators are slower than their schematic. With 5 mV of input beyond a threshold, q settles 1.39 ns
+after the strobe at tt, 2.44 ns at ss_cold and 1.08 ns at ff_hot (comparator_tb, extracted comparators and
+ladder), while latch follows the strobe by 1.71, 2.12 and 1.52 ns. So at ss_cold a decision that close to a
+threshold can still be moving when latch registers it. Either value of such a decision lies within the code's
+redundancy, and the comparator_decisions row, which reads q just before the strobe falls, does not judge this timing. The logic's
+timing budget assumes decisions stable 1 ns before latch, which the drawn comparators meet only for inputs
+further from the thresholds (design notes, section on the drawn comparator and ladder).
 
 Rows
 ----
 
-The figures are those of the CI run of the extracted core, the clean-clone run of ``make test`` as the README
-gives it. "Extracted core" means that the bench simulated the core's extracted netlist (capacitance only) with
-every other block from its schematic. "Schematic" means that the bench holds no core. "Model" means the
-real-number model of ``model/mdac_model.sv``, whose parameters come from block runs at tt on the extracted
-core. The tt runs behind the plots below (``signoff sim``, extracted core) agree with these figures where
-they overlap: settling 45.75 and 56.35 ns at 0 and 85 C, noise 116.31 uV, stage error 0.1852 LSB and a lowest
-gain over the swing of 76.59 dB at tt.
+The figures are those of the clean-clone CI run of ``.ci/run``, whose ``make test`` the README gives. The netlist
+column names what the row's bench simulated. "Extracted" blocks are simulated from their extracted netlists
+(capacitance only), and every block not named runs from its schematic (the bias and the clock generator always
+do). "Whole stage, four blocks extracted" is ``ip/mdac.spice`` with the core, the sampler, the comparators and the
+ladder extracted and the routes between cells as estimates. "Model" means the real-number model of
+``model/mdac_model.sv``, whose parameters come from block runs at tt.
 
 The specification's rows:
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 14 12 20 14 14
+   :widths: 26 14 12 20 16 12
 
    * - Row
      - Limit
      - Worst figure
      - Where
-     - Source
+     - Netlist
      - Status
    * - Open-loop DC gain after trim (gain)
      - at least 80 dB
@@ -240,67 +248,67 @@ The specification's rows:
      - missed, a stretch row
    * - Phase margin at beta = 1/5 (phase_margin)
      - at least 55 deg
-     - 63.3 deg
+     - 65.1 deg
      - ff_hot, 0 C
      - extracted core
      - met
    * - Common-mode loop phase margin (cm_phase_margin)
      - at least 45 deg
-     - 84.1 deg
+     - 79.2 deg
      - ff_hot, 85 C
      - extracted core
      - met
    * - Settling of a 0.8 V residue step to 0.4 mV (settling)
      - at most 90 ns
-     - 56.5 ns
-     - ff_hot, 85 C
-     - extracted core
+     - 53.6 ns
+     - ss_cold, 85 C
+     - whole stage, four blocks extracted
      - met
    * - Residue gain error, mean +-3 sigma of 20 mismatch samples (gain_error)
      - +-0.1%
-     - -0.090%
+     - +0.085%
      - ss_cold
-     - extracted core
-     - met (tt +0.089%, ff_hot +0.088%)
+     - extracted sampler and core
+     - met (tt and ff_hot +0.085%)
    * - Input-referred noise, an estimate from .noise and the sampled kT/C (noise)
      - at most 130 uV
-     - 124.6 uV
+     - 122.0 uV
      - ff_hot, 85 C
-     - extracted core
+     - extracted sampler and core
      - met
    * - Differential PSRR at 1 MHz, 20 mismatch samples (psrr)
      - at least 45 dB
-     - 85.1 dB
-     - ff_hot, sample 2
-     - extracted core
+     - 85.9 dB
+     - ff_hot, sample 9
+     - extracted sampler and core
      - met
    * - Total power (power)
      - at most 4 mW
-     - 1.91 mW
+     - 1.93 mW
      - tt
-     - extracted core
+     - whole stage, four blocks extracted
      - met
    * - Stage error over a 16-point ramp at tt (function_tt)
      - at most 0.5 LSB
-     - 0.185 LSB
+     - 0.187 LSB
      - tt
-     - extracted core
+     - whole stage, four blocks extracted
      - met
    * - Stage error over a 16-point ramp at every corner (function)
      - at most 0.5 LSB
-     - 0.197 LSB
+     - 0.188 LSB
      - ss_cold
-     - extracted core
+     - whole stage, four blocks extracted
      - met
-   * - Settled residue, model against extracted transistors (model_agreement)
+   * - Settled residue, model against transistors (model_agreement)
      - at most 1.0 mV
-     - 0.128 mV
+     - 0.158 mV
      - tt
-     - model against extracted core
+     - model against block runs, four blocks extracted
      - met
    * - SNDR of the model with an ideal back end (sndr)
      - at least 68 dB, stretch
-     - 70.2 dB
+     - 70.35 dB
      - tt
      - model
      - met, a stretch row
@@ -335,26 +343,25 @@ The specification's rows:
      - routed logic
      - met
 
-The gain-error row holds at every corner: its mean and sigma are +0.010% and 0.026% at tt, -0.001% and
-0.030% at ss_cold, and +0.013% and 0.025% at ff_hot. At ss_cold it was first missed at -0.186%, because the
-regular-Vt transmission gates of the CMFB, the gate shift and the next stage conduct weakly at ss, 0 C and
-1.71 V, so the charge that the outputs share with their capacitors still flowed when the residue was read.
-Low-Vt switches there removed that tail, and a flip-around unit one grid step shorter centres the mismatch
-spread on a gain of 4 (design notes, section on the gain error at ss_cold). Its margin is about 0.01% at each
-corner. The stretch gain of 90 dB cannot hold with one code a process, because
-R/Ro drifts by 46% over supply and temperature at one code.
+The gain-error row holds at every corner. Its mean and sigma over the 20 samples are +0.026% and 0.020% at tt,
++0.017% and 0.023% at ss_cold, and +0.027% and 0.019% at ff_hot, and without mismatch it reads +0.013%, -0.008%
+and +0.014%. The summing node's parasitic capacitance Cp is 137 fF at every corner with the sampler drawn, against
+100 fF before, and the sampled capacitance 1.25 pF at tt. The flip-around unit (12.08 x 12.085 um against the
+units' 12 x 12.17 um) sets the gain a little above 4 to offset the loop's finite gain, and a finer centring on
+the extracted array failed the row at ss_cold (design notes, section on the drawn sampler). The stretch gain of
+90 dB cannot hold with one code a process, because R/Ro drifts by 46% over supply and temperature at one code.
 
 The project's own rows:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 20 12 10
+   :widths: 26 14 12 20 16 12
 
    * - Row
      - Limit
      - Worst figure
      - Where
-     - Source
+     - Netlist
      - Status
    * - Gain over -0.8 to +0.8 V of output (gain_swing)
      - at least 74 dB
@@ -364,15 +371,21 @@ The project's own rows:
      - met
    * - Residue gain error hot at low supply, no mismatch (gain_error_hot)
      - +-0.1%
-     - -0.043%
+     - -0.045%
      - ss_cold, 85 C, 1.71 V
-     - extracted core
+     - extracted sampler and core
      - met
    * - String gate against the shift's reference (gate_shift)
      - +-16 mV
-     - -14.2 mV
+     - -12.5 mV
      - ff_hot
-     - extracted core
+     - extracted sampler and core
+     - met
+   * - Clock cycles to start up after a 1 us supply ramp, no preset (startup_cycles)
+     - at most 10
+     - 7
+     - every corner
+     - extracted sampler and core
      - met
    * - Committed trim code against the trim rule (trim_table)
      - no difference
@@ -382,55 +395,58 @@ The project's own rows:
      - met
    * - Comparator offset, 20 mismatch samples (comparator_offset)
      - +-40 mV
-     - 37.2 mV
-     - ss_cold, sample 5
-     - schematic
+     - -25.9 mV
+     - ff_hot, sample 12
+     - extracted comparators and ladder
      - met
    * - Comparator decisions at 5 mV from every threshold (comparator_decisions)
      - all right
      - all right
      - every corner
-     - schematic
+     - extracted comparators and ladder
      - met
    * - Strobe after the sampling instant (strobe_after_sampling)
      - at least 0.5 ns
-     - 0.90 ns
+     - 0.92 ns
      - ff_hot
-     - schematic
+     - clock generator, schematic
      - met
    * - Non-overlap, phi1 falling to phi2 rising (phase_overlap_12)
      - at least 0.2 ns
      - 3.08 ns
      - ff_hot
-     - schematic
+     - clock generator, schematic
      - met
    * - Non-overlap, phi2 falling to phi1 rising (phase_overlap_21)
      - at least 0.2 ns
-     - 0.51 ns
+     - 0.49 ns
      - ff_hot
-     - schematic
+     - clock generator, schematic
      - met
    * - Ladder current (ladder_current)
      - at most 20 uA
      - 13.0 uA
      - ff_hot
-     - schematic
+     - extracted ladder
      - met
    * - DAC break-before-make (dac_break_before_make)
      - no overlap
      - none
      - every corner
-     - schematic
+     - extracted sampler, schematic clock generator
      - met
    * - DNL of the model with the sampler's unit weights (dnl)
      - +-0.5 LSB
      - 0.137 LSB
      - tt
-     - model, unit weights from a sampler run
+     - model, unit weights from a run of the extracted sampler
      - met
 
-The drawn core also has a sign-off of its own (``signoff run signoff/core.toml``). DRC (KLayout and Magic) and
-LVS are clean, and its extracted gain after trim is at least 83.75 dB over the 27 points.
+Each drawn block also has a sign-off of its own (``signoff/core.toml``, ``signoff/sampler.toml``,
+``signoff/comparator.toml`` and ``signoff/ladder.toml``). DRC (KLayout and Magic) and LVS are clean for all four.
+The core's extracted gain after trim is at least 83.75 dB over the 27 points, the sampler's break-before-make
+holds at every corner on a deck of the sampler alone, the six comparators on the drawn ladder decide right at
+5 mV from every threshold, and the ladder draws at most 13.0 uA.
 
 Trim
 ----

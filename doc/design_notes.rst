@@ -483,111 +483,127 @@ dec[2] to dn[1]), the hold slack +0.436 ns at the fast corner, and routing left 
 CI time
 -------
 
-CI may run on 2 cores within 120 minutes, so the whole ``.ci/run`` must stay under 100 CPU-minutes. The clean-clone
-run of ``.ci/run`` with the extracted core, the model, the logic and its flow took 12 min 51 s of wall time and
-74.1 CPU-minutes (71.9 user and 2.2 sys) on 8 cores, and a later one, after the measurement code's readers were
-merged, 11 min 43 s and 65.5 CPU-minutes (63.4 user and 2.1 sys) with the same figures. The table gives each
-bench's time in the first of the two, summed over
-its runs from the times of each run's files (single-threaded runs, so close to their CPU time), beside one run of
-the bench at tt on the extracted core with the decks as they stood before they were shortened (``signoff sim ...
---corner tt -j 1``, user time). The sums come to about 80 minutes, above the measured CPU time; a run's file
-times probably also count time spent waiting for a core. A table of the same benches on the schematic, before
-the core was drawn, was not kept.
+CI has 120 minutes on a machine of 8 cores now and perhaps 2 later, and the specification aims at 30, so the
+whole ``.ci/run`` must stay at or under 30 minutes of wall time on 8 cores and 120 CPU-minutes (user plus sys),
+which a 2-core machine still finishes in about 65 minutes. The clean-clone run with an empty HOME and the four
+drawn blocks (core, sampler, comparator, ladder), the start-up row and its fault took 24 min 15 s of wall time and
+111.0 CPU-minutes (108.5 user and 2.5 sys). Its first run, with the block configurations signed off one run at a
+time (``-j 1``), took 30 min 19 s and 109.6 CPU-minutes with the same figures: the comparator's configuration
+alone took nine minutes there, so the block configurations now run their three corners side by side (``-j 3``).
+Before the blocks were drawn, the run took 11 min 43 s and 65.5 CPU-minutes.
+
+The table gives each bench's time in the 24-minute run, summed over its runs from the times of each run's files
+(single-threaded runs, so close to their CPU time), beside the same sums in the run with only the core drawn. The
+sums of the SPICE runs come to about 98 minutes, and the commands (model, linearity, flow, logic, trim) and the
+DRC, LVS and extraction of the five configurations make up the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 16 16 18
+
+   * - Bench
+     - Runs
+     - Minutes in all
+     - Seconds a run
+     - Minutes, core drawn only
+   * - gainerr (extracted sampler and core)
+     - 66
+     - 34.5
+     - 31
+     - 28.6
+   * - stage, in ``make test`` (whole stage)
+     - 3
+     - 13.5
+     - 271
+     - 12.1
+   * - stage at tt, in ``make``
+     - 1
+     - 3.8
+     - 228
+     - not run
+   * - settling
+     - 6
+     - 6.0
+     - 60
+     - 4.7
+   * - comparator_offset (extracted comparators and ladder)
+     - 60
+     - 5.4
+     - 5.4
+     - 3.5
+   * - startup (new)
+     - 3
+     - 5.3
+     - 106
+     - new
+   * - fault small_refresh_capacitors, startup again (new)
+     - 3
+     - 4.5
+     - 91
+     - new
+   * - comparator_tb in ``signoff/comparator.toml`` (new)
+     - 3
+     - 4.6
+     - 92
+     - new
+   * - fault unmirrored_pair_drains, comparator_tb again (new)
+     - 3
+     - 4.8
+     - 95
+     - new
+   * - comparator_tb in ``signoff/mdac.toml``
+     - 3
+     - 4.6
+     - 93
+     - 3.3
+   * - ota_ac
+     - 27
+     - 4.7
+     - 10.5
+     - 4.4
+   * - psrr
+     - 60
+     - 2.2
+     - 2.2
+     - 2.8
+   * - core_ac and its fault uncrossed_feedback (``signoff/core.toml``)
+     - 54
+     - 2.1
+     - 2.4
+     - 3.4
+   * - sampler_bbm in ``signoff/sampler.toml`` (new)
+     - 3
+     - 0.4
+     - 7.1
+     - new
+   * - ladder_tb in ``signoff/ladder.toml`` (new)
+     - 3
+     - 0.0
+     - 0.2
+     - new
+   * - noise, sampler_tb, clkgen_tb, stability, ladder_tb
+     - 18
+     - 2.0
+     - -
+     - 2.9 with trim and logic
+
+The new benches and configurations add about 24 CPU-minutes: the start-up row and its fault about 10, the
+comparator's configuration and its fault about 10, and the sampler's and ladder's configurations about 1 each
+with their DRC, LVS and extraction. Drawing the blocks added the rest, about 20 CPU-minutes, mostly in gainerr,
+the comparators' benches and the stage, whose extracted netlists are larger.
 
 A failure met here: the CPU time of one and the same run is not steady on this machine. Before the stage deck was
 preset, three clean-clone runs of one design printed the same figures and took 76.2, 86.4 and 102.3 CPU-minutes
-(13 min 37 s, 15 min 42 s and 18 min 35 s of wall time); the last was above the cap. The decks were the same, and
+(13 min 37 s, 15 min 42 s and 18 min 35 s of wall time); the last was above the cap of 100 CPU-minutes that
+held then. The decks were the same, and
 the stage runs moved most, from 314 to 547 s a run, so the spread is the machine's: its cores are virtual, and
 eight long runs side by side probably contend for them. The cure was a shorter deck, not a different count of
 jobs: the stage deck now presets the CMFB and the gate shift and warms up for three cycles instead of thirteen
 (section on benches, the table's row on the stage's common-mode error). That took a stage run at tt from about
-330 to 212 s alone and the CI run's stage time from 15.7 to 12.1 minutes. A run as slow as the 102.3-minute one
-would now come to about 90 to 95 minutes, an estimate from its per-bench times, not a run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 10 20 20 20
-
-   * - Bench
-     - Runs in CI
-     - CI, minutes in all
-     - CI, seconds a run
-     - Earlier decks, seconds a run
-   * - gainerr
-     - 66
-     - 28.6
-     - 26
-     - 50
-   * - stage
-     - 3
-     - 12.1
-     - 242
-     - 408
-   * - model (block runs at tt and the 16-point ramp, summed)
-     - 16
-     - 6.7
-     - 25
-     - -
-   * - settling
-     - 6
-     - 4.7
-     - 47
-     - 68
-   * - ota_ac
-     - 27
-     - 4.4
-     - 10
-     - 14
-   * - comparator_offset
-     - 60
-     - 3.5
-     - 3.5
-     - 5.2
-   * - comparator_tb
-     - 3
-     - 3.3
-     - 66
-     - 70
-   * - psrr
-     - 60
-     - 2.8
-     - 2.8
-     - 5.8
-   * - flow (one thread, wall time of the command)
-     - 1
-     - 2.3
-     - 137
-     - -
-   * - linearity (wall time of the command)
-     - 1
-     - 1.1
-     - 67
-     - -
-   * - noise, trim, clkgen_tb, sampler_tb, stability, ladder_tb, logic
-     - 22
-     - 2.9
-     - -
-     - -
-   * - core_ac (signoff/core.toml)
-     - 27
-     - 1.3
-     - 2.9
-     - -
-   * - faults: large_dac_unit (linearity again)
-     - -
-     - 3.0
-     - -
-     - -
-   * - faults: uncrossed_feedback (core_ac again)
-     - 27
-     - 2.1
-     - 4.1
-     - -
-   * - faults: layout_short (LVS again)
-     - -
-     - 0.9
-     - -
-     - -
+330 to 212 s alone and the CI run's stage time from 15.7 to 12.1 minutes. The two runs with four drawn blocks
+took 109.6 and 111.0 CPU-minutes, 1.3% apart. A spread like the earlier 34% would take such a run above the 120
+CPU-minutes, so the rows still to come (wake-up, power-down power, the half-rate gain, two more block
+configurations) need short decks, and the gain-error and stage decks are the first places to look for time.
 
 The gain-error runs are the largest share. Each one reads a netlist of about 700 transistors with their mismatch
 parameters (about 13 s of its time) and integrates five cycles with the clock's edges. What shortened the decks:

@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked
 concrete cases through it by reading and calculation, and each fault below comes with its failing case. A second
 reading of the plan later added R1 to R3. DR11 to DR26 come from the review of the built stage and of the revised
-plan. The table keeps the fix now in the design and the run or test that covers it. "Open" means the run that would
-show the fault gone has not been made yet. Figures marked as the CI run's come from the clean-clone run of
-``.ci/run`` on the extracted core, with the blocks that are not drawn from their schematics.
+plan, DR27 to DR31 from the review of the stage with its core drawn, and DR32 to DR36 from a review of the
+plan beyond the specification. The table keeps the fix now in the design and the run or test that covers it.
+"Open" means the run that would show the fault gone has not been made yet. Figures marked as the CI run's come
+from the latest clean-clone run of ``.ci/run`` that the row names. From DR27 on, that run simulates the core, the
+sampler, the comparators and the ladder extracted, and the bias and clock generator from their schematics;
+earlier rows keep the figures of the run with only the core drawn.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +310,97 @@ show the fault gone has not been made yet. Figures marked as the CI run's come f
        The model is not built yet, so its short linearity bench and its ramp at tt only are still to come.
      - the CPU table in the design notes, section on CI time. Against a 0.1 ns step, gainerr moved no residue
        by more than 17 uV and settling read 57.0 instead of 57.5 ns (tt, extracted core, design notes).
+   * - DR27
+     - From a 1 us supply ramp with every capacitor empty, the output common mode at the first conversion after
+       12 cycles was -22.5 mV at tt, -11.9 mV at ss_cold and -31.9 mV at ff_hot (extracted core), within 5 mV only
+       at the third to fifth conversion. The shift capacitors pumped the gate shift's reference tr, a 0.42/3.5
+       diode, to 1.5 V while the common mode was high. Every CI transient preset cmc and tg, so no row saw it.
+     - serious
+     - The count was set by the SC CMFB, not by tr. With tr held by an ideal source at its settled level, a trial
+       start-up still took 11 cycles at tt and 12 at ff_hot, and the common mode followed the same path. The
+       CMFB's refresh capacitors went from 50 to 200 fF, so the loop keeps less of its error each cycle. The
+       pumping of tr is left as it is: it is back by the third conversion and does not set the count. The
+       trim table, rerun, kept its codes.
+     - row startup_cycles at every corner and its planted fault pumped_reference. The row startup_cycles holds at every corner (startup bench, a 1 us ramp and 16 cycles with no
+       preset on the extracted sampler and core): 7 cycles at tt, ss_cold and ff_hot in the CI run, against
+       11, 11 and 12 before. The planted fault restores the 50 fF capacitors rather than the reference, which
+       the trial showed to be harmless, and reads 11 to 12 cycles (caught at ff_hot, 12).
+   * - DR28
+     - On a fresh clone, ``make`` stopped after 5 s with "there is no file build/layout/core.gds", because the
+       stage target depended on the logic only.
+     - moderate
+     - Every target that simulates the core depends on ``layout``, ``make`` installs the Python packages it
+       needs, and ``.ci/run`` runs ``make`` before ``make test``.
+     - CI. A fresh clone with an empty HOME ran ``make`` to the stage's conversions (3 min), and the clean-clone CI
+       run of ``.ci/run`` runs ``make`` before ``make test``.
+   * - DR29
+     - Gain error (-0.090% of 0.1%) and noise (124.6 of 130 uV) move with the summing node's Cp (0.10 pF with the
+       sampler a schematic) and with any imbalance between the sides, and the drawn array adds top-plate wiring
+       and switch junctions.
+     - serious
+     - The sampler is drawn (``layout/sampler.py``): one row of eight units in the order P0 N2 N1 P3 N3 P1 P2
+       N0 inside a ring of 22 dummies, so both sides share a centroid, every top plate on a met5 lead of the same
+       length, bottom plates under grounded met3 strips where the top-plate bars cross them, and the switch rows
+       mirrored for the two sides. Each side's top-plate wiring is 25.5 fF to ground inside the sampler and 29.5 fF
+       with the route over the core, and no top plate couples to an output inside the sampler.
+     - rows gain_error and noise at every corner with the sampler extracted. Met with the sampler extracted (CI run): gain error +0.085% at tt, ss_cold and ff_hot as mean and three
+       sigma, noise 114.3, 107.6 and 122.0 uV. Cp rose from 100 to 137 fF at every corner (noise bench), which
+       the larger sampled C (1.25 pF at tt in the extracted netlist) outweighs in these runs.
+   * - DR30
+     - Two draws of 20 samples a corner gave sigma of 0.025 to 0.030% for the gain error, and three sigma of the
+       300 fF units alone is near 0.085%, so no amplifier change widens the margin. The mean was +0.010% at tt and
+       +0.013% at ff_hot against -0.001% at ss_cold.
+     - minor
+     - Keep the mean within +-0.003% of 4 at every corner where the array allows it. The margin is the units'.
+     - row gain_error. Met (CI run). The mean is +0.026% at tt, +0.017% at ss_cold and +0.027% at ff_hot, outside the
+       +-0.003% window: without mismatch the corners lie 0.007% apart, and flip-around units that centred that
+       spread (11.88 x 12.29 um) failed the row at ss_cold (-0.108%), so 12.08 x 12.085 um stays (design notes,
+       section on the drawn sampler).
+   * - DR31
+     - Halving ibias for a half-rate mode doubles Ro while the string's R stays, so the full-rate code would put R
+       below Ro and latch the core. The string cannot reach the doubled R (90 units at code 0).
+     - serious for the modes
+     - The mode gets its own trim table, and the string a sixth bit or an overdrive set by the mode.
+     - open: the half-rate mode is not built.
+   * - DR32
+     - Once a leaf is drawn and loses its wire loads, a route between cells is an ideal wire. 40 um of topp on
+       met2 0.5 um from outp would put about 1.5 fF on the feedback unit, 0.5% of gain.
+     - serious
+     - The sampler abuts the core's left edge, but the core's summing-node pins lie 46 um and its output trunks
+       30 and 51 um inside it, so four routes over the core remain. ``ip/routes.spice`` holds Magic's figures for
+       them, drawn over the core, as estimates (4.0 and 3.7 fF to ground on the summing nodes, 0.21 fF from each
+       to outp), and every bench that joins the sampler and the core includes it. The flip-around unit's
+       finer steps come from trading w against l (12.08 x 12.085 um).
+     - gainerr and noise at every corner with the sampler extracted. gainerr and noise at every corner with the sampler extracted and the routes estimated (CI run, met).
+       The route lengths are in the design notes, section on the drawn sampler. The routes over the core are
+       still estimates, not extractions.
+   * - DR33
+     - Pulling vbp and vbpc to vdd in power-down leaves the bias NMOS mirrors on ibias, so about 100 uA still
+       flows, and a bench current source with nowhere to go drives its node tens of volts high.
+     - serious for the modes
+     - Cut the mirrors at their gates, give the reference current a path to vss in power-down and count it apart
+       from vdd, then pull the PMOS bias lines to vdd.
+     - open: power-down is not built.
+   * - DR34
+     - The new rows (start-up, wake-up, half-rate gain, five block configurations, power-down power and their
+       faults) add about 46 CPU-minutes to the 65 to 74 of today.
+     - serious
+     - CI stays at or under 30 minutes of wall time on 8 cores and 120 CPU-minutes, new rows run on short decks,
+       and each new bench's CPU time is tabled before it lands.
+     - the CPU table in the design notes, section on CI time. Met: the clean-clone CI run took 24 min 15 s
+       and 111.0 CPU-minutes on 8 cores, with the start-up row, its fault and three new block configurations in
+       it. About 9 CPU-minutes are left for the rows of the modes.
+   * - DR35
+     - The SC CMFB settles with an error that depends on corner and residue (-4.8 mV at tt with a 0.72 V residue,
+       down to -24 mV at ff_cold_high), so a start-up window of 5 mV around vcm might never close.
+     - moderate
+     - The start-up row judges the common mode and the residue against the run's own settled values, the means
+       of its last conversions, with one input of small residue and one near 0.7 V.
+     - row startup_cycles and ``tests/test_startup.py``. Met at every corner: 7 cycles, with settled common modes of -0.5 to -3.2 mV (startup bench, CI run).
+   * - DR36
+     - While phi1 is held in power-down, tr, vcr, cmc and tg lose their drive and drift, so leaving power-down is
+       a cold start with the output common mode high, DR27's pumping condition.
+     - moderate
+     - Hold phi1 for a counted number of cycles after pd falls, bring vbn up with vbp, and give wake-up the
+       start-up row's 10-cycle limit.
+     - open: power-down is not built.

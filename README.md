@@ -10,14 +10,16 @@ corner by five trim pins.
 ```
                   vrefp vrefn vcm                                   trim[4:0]
                      |    |    |                                        |
- vinp,vinn --+--> sampler ----------- topp,topn ------> core ------------------> outp,outn --> next stage
+ vinp,vinn --+--> [sampler] --------- topp,topn ------> [core] ----------------> outp,outn --> next stage
              |   4 x 300 fF a side,                    folded cascode with a          (0.6 pF a side)
              |   bottom plate, DAC switches            cross-coupled pair, trim R,
              |      ^ dp[2:0], dn[2:0]                 SC CMFB       ^ vbn vbp vbnc vbpc
              |      |                                                |
-             +--> ladder --> 6 x comparator --> logic (SV) --+      bias <-- ibias
-                                  ^ strobe       ^ latch     +--> code[2:0]
- clk --> clkgen (phi1, phi1e, phi2, phi2d, strobe, latch) -----+
+             +--> [ladder] --> 6 x [comparator] --> logic (SV) --+  bias <-- ibias
+                                    ^ strobe       ^ latch     +--> code[2:0]
+ clk --> clkgen (phi1, phi1e, phi2, phi2d, strobe, latch) -------+
+
+ [block]: drawn, and simulated from its extracted netlist in every bench that holds it
 ```
 
 Every block is a hand-written SPICE subcircuit under `ip/`, and `ip/mdac.spice` wires them. The decision logic
@@ -46,30 +48,31 @@ joins the two. The decision, select and code lines between cells carry estimated
 
 ## Results
 
-The figures below come from the CI run (`make test`, which runs `signoff run signoff/mdac.toml`) at the corners
-tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, 0 C, res and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low),
-with the supply and temperature points that each row asks for. The amplifier core is drawn, and every bench that
-holds it simulates its extracted netlist (capacitance only). The bias, sampler, comparators, ladder and clock
-generator are not drawn and run from their schematics. The model's rows run at tt only, as the specification
-compares the model with the transistors at the typical corner, and the logic's rows run once, as no SPICE corner
-bears on RTL. The flow times its own slow and fast Liberty corners. Every row is met but the 90 dB stretch gain,
-and `signoff/pending` is empty.
+The figures below come from the clean-clone CI run (`.ci/run`, whose `make test` runs `signoff run` on each
+drawn block's configuration and then on `signoff/mdac.toml`) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+0 C, res and cap high) and ff_hot (ff, 1.89 V, 85 C, res and cap low), with the supply and temperature points that
+each row asks for. The core, the sampler, the six comparators and the ladder are drawn, and every bench that holds
+one of them simulates its extracted netlist (capacitance only). The bias and the clock generator run from their
+schematics, and the routes between cells carry estimated loads. The netlist column names the drawn blocks that
+each row's bench holds. The model's rows run at tt only, as the specification compares the model with the
+transistors at the typical corner, and the logic's rows run once, as no SPICE corner bears on RTL. The flow times
+its own slow and fast Liberty corners. Every row is met but the 90 dB stretch gain, and `signoff/pending` is empty.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | Open-loop gain after trim | at least 80 dB | 83.75 dB | ss_cold, 85 C, 1.71 V | extracted core | met |
 | Open-loop gain, stretch | at least 90 dB | 83.75 dB | ss_cold, 85 C, 1.71 V | extracted core | missed (stretch) |
-| Phase margin at beta = 1/5 | at least 55 deg | 63.3 deg | ff_hot, 0 C | extracted core | met |
-| Common-mode loop phase margin | at least 45 deg | 84.1 deg | ff_hot, 85 C | extracted core | met |
-| Settling of a 0.8 V residue to 0.4 mV | at most 90 ns | 56.5 ns | ff_hot, 85 C | extracted core | met |
-| Residue gain error, mean +- 3 sigma, 20 samples | +-0.1% | -0.090% | ss_cold | extracted core | met (tt +0.089%, ff_hot +0.088%) |
-| Input-referred noise (estimate from .noise and kT/C) | at most 130 uV | 124.6 uV | ff_hot, 85 C | extracted core | met |
-| Differential PSRR at 1 MHz, 20 samples | at least 45 dB | 85.1 dB | ff_hot, sample 2 | extracted core | met |
-| Total power | at most 4 mW | 1.91 mW | tt | extracted core | met |
-| Stage error over a 16-point ramp, tt | at most 0.5 LSB | 0.185 LSB | tt | extracted core | met |
-| Stage error over a 16-point ramp, every corner | at most 0.5 LSB | 0.197 LSB | ss_cold | extracted core | met |
-| Settled residue, model against transistors | at most 1.0 mV | 0.128 mV | tt | model against extracted core | met |
-| SNDR of the model with ideal back-end stages | at least 68 dB (stretch) | 70.2 dB | tt | model | met (stretch) |
+| Phase margin at beta = 1/5 | at least 55 deg | 65.1 deg | ff_hot, 0 C | extracted core | met |
+| Common-mode loop phase margin | at least 45 deg | 79.2 deg | ff_hot, 85 C | extracted core | met |
+| Settling of a 0.8 V residue to 0.4 mV | at most 90 ns | 53.6 ns | ss_cold, 85 C | whole stage, four blocks extracted | met |
+| Residue gain error, mean +- 3 sigma, 20 samples | +-0.1% | +0.085% | ss_cold | extracted sampler and core | met (tt +0.085%, ff_hot +0.085%) |
+| Input-referred noise (estimate from .noise and kT/C) | at most 130 uV | 122.0 uV | ff_hot, 85 C | extracted sampler and core | met |
+| Differential PSRR at 1 MHz, 20 samples | at least 45 dB | 85.9 dB | ff_hot, sample 9 | extracted sampler and core | met |
+| Total power | at most 4 mW | 1.93 mW | tt | whole stage, four blocks extracted | met |
+| Stage error over a 16-point ramp, tt | at most 0.5 LSB | 0.187 LSB | tt | whole stage, four blocks extracted | met |
+| Stage error over a 16-point ramp, every corner | at most 0.5 LSB | 0.188 LSB | ss_cold | whole stage, four blocks extracted | met |
+| Settled residue, model against transistors | at most 1.0 mV | 0.158 mV | tt | model against block runs, four blocks extracted | met |
+| SNDR of the model with ideal back-end stages | at least 68 dB (stretch) | 70.35 dB | tt | model | met (stretch) |
 | Failures of the logic's self-checking bench | 0 | 0 | no corners | RTL around an ideal stage model | met |
 | Unknown outputs after reset, Icarus | 0 | 0 | no corners | RTL | met |
 | Setup slack of the routed logic, 5% derate | at least 0 ns | +0.196 ns | slow Liberty corner | routed logic | met |
@@ -78,32 +81,32 @@ and `signoff/pending` is empty.
 
 The project's own rows in the same run:
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Gain over -0.8 to +0.8 V of output | at least 74 dB | 75.53 dB | ss_cold, 85 C, 1.71 V | met |
-| Gain error hot at low supply, no mismatch | +-0.1% | -0.043% | ss_cold, 85 C, 1.71 V | met |
-| Gate shift from its reference | +-16 mV | -14.2 mV | ff_hot | met |
-| Comparator offset, 20 samples | +-40 mV | 37.2 mV | ss_cold, sample 5 | met |
-| Comparator decisions at 5 mV | all right | all right | every corner | met |
-| Strobe after the sampling instant | at least 0.5 ns | 0.90 ns | ff_hot | met |
-| Phase non-overlap, phi1 to phi2 and phi2 to phi1 | at least 0.2 ns | 3.08 and 0.51 ns | ff_hot | met |
-| Ladder current | at most 20 uA | 13.0 uA | ff_hot | met |
-| DAC break-before-make | no overlap | none | every corner | met |
-| Trim table against the trim rule | no difference | none | every corner | met |
-| Start-up cycles after a 1 us supply ramp, no preset | at most 10 | 7 | every corner (signoff sim of startup, after the CI run) | met |
-| DNL of the model with the sampler's unit weights | +-0.5 LSB | 0.137 LSB | tt | met |
+| Row | Limit | Worst figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Gain over -0.8 to +0.8 V of output | at least 74 dB | 75.53 dB | ss_cold, 85 C, 1.71 V | extracted core | met |
+| Gain error hot at low supply, no mismatch | +-0.1% | -0.045% | ss_cold, 85 C, 1.71 V | extracted sampler and core | met |
+| Gate shift from its reference | +-16 mV | -12.5 mV | ff_hot | extracted sampler and core | met |
+| Start-up cycles after a 1 us supply ramp, no preset | at most 10 | 7 | every corner | extracted sampler and core | met |
+| Trim table against the trim rule | no difference | none | every corner | extracted core | met |
+| Strobe after the sampling instant | at least 0.5 ns | 0.92 ns | ff_hot | clock generator (schematic) | met |
+| Phase non-overlap, phi1 to phi2 and phi2 to phi1 | at least 0.2 ns | 3.08 and 0.49 ns | ff_hot | clock generator (schematic) | met |
+| Comparator decisions at 5 mV | all right | all right | every corner | extracted comparators and ladder | met |
+| Comparator offset, 20 samples | +-40 mV | -25.9 mV | ff_hot, sample 12 | extracted comparators and ladder | met |
+| Ladder current | at most 20 uA | 13.0 uA | ff_hot | extracted ladder | met |
+| DAC break-before-make | no overlap | none | every corner | extracted sampler, schematic clock generator | met |
+| DNL of the model with the sampler's unit weights | +-0.5 LSB | 0.137 LSB | tt | model on a run of the extracted sampler | met |
 
-`signoff run signoff/core.toml` signs the drawn core off on its own: DRC (KLayout and Magic) and LVS are clean,
-the extracted core's open-loop gain after trim is at least 83.75 dB (ss_cold, 85 C, 1.71 V) over the 27 points,
-and both planted faults of the core are caught (shorted nets by LVS, uncrossed followers by the gain row). The
-stage's two planted faults are caught too: a DAC unit drawn 1.1 times its size (DNL 1.02 LSB) and a broken
-bubble removal (76 failures of the logic bench). The start-up row's planted fault, the CMFB's refresh
-capacitors back at 50 fF in the schematic and the drawing, reads 11, 11 and 12 cycles at tt, ss_cold and ff_hot
-(signoff sim of startup on the extracted core, outside CI). The clean-clone CI run on 8 cores took 12 min 51 s of wall time and 74.1
-CPU-minutes (71.9 user and 2.2 sys), and a later one, after the measurement code's readers were merged, 11 min
-43 s and 65.5 CPU-minutes with the same figures, under the 100 CPU-minutes that lets a 2-core machine finish inside CI's
-120 minutes. Three runs of one earlier design, with the longer stage deck, took 76.2, 86.4 and 102.3 CPU-minutes
-on this machine, so the design notes, section on CI time, keep the spread in view.
+Each drawn block is also signed off on its own, with DRC (KLayout and Magic) and LVS clean. The core's
+configuration holds its open-loop gain after trim (83.75 dB at ss_cold, 85 C, 1.71 V), the sampler's its
+break-before-make on a deck of the sampler alone, the comparator's its decisions at 5 mV (with the drawn ladder),
+and the ladder's its current. Every planted fault is caught: shorted nets in the core (LVS), uncrossed followers
+(the core's gain row, 71.4 dB), an input pair's drains left unmirrored in the comparator's drawing (its decisions
+fail), a DAC unit drawn 1.1 times its size (DNL 1.02 LSB), a broken bubble removal (76 failures of the logic
+bench), and the CMFB's refresh capacitors back at 50 fF (start-up in 11 to 12 cycles).
+
+The clean-clone CI run with an empty HOME on 8 cores took 24 min 15 s of wall time and 111.0 CPU-minutes (user plus
+sys), against the limits of 30 minutes and 120 CPU-minutes that let a 2-core machine finish inside CI's 120
+minutes. The design notes, section on CI time, give each bench's share.
 
 ## Building and testing
 

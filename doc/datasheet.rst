@@ -210,7 +210,8 @@ ladder), while latch follows the strobe by 1.71, 2.12 and 1.52 ns. So at ss_cold
 threshold can still be moving when latch registers it. Either value of such a decision lies within the code's
 redundancy, and the comparator_decisions row, which reads q just before the strobe falls, does not judge this timing. The logic's
 timing budget assumes decisions stable 1 ns before latch, which the drawn comparators meet only for inputs
-further from the thresholds (design notes, section on the drawn comparator and ladder).
+further from the thresholds (design notes, section on the drawn comparator and ladder), and the figure stands on
+the pending list.
 
 Rows
 ----

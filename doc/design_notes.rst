@@ -601,9 +601,13 @@ eight long runs side by side probably contend for them. The cure was a shorter d
 jobs: the stage deck now presets the CMFB and the gate shift and warms up for three cycles instead of thirteen
 (section on benches, the table's row on the stage's common-mode error). That took a stage run at tt from about
 330 to 212 s alone and the CI run's stage time from 15.7 to 12.1 minutes. The two runs with four drawn blocks
-took 109.6 and 111.0 CPU-minutes, 1.3% apart. A spread like the earlier 34% would take such a run above the 120
-CPU-minutes, so the rows still to come (wake-up, power-down power, the half-rate gain, two more block
-configurations) need short decks, and the gain-error and stage decks are the first places to look for time.
+took 109.6 and 111.0 CPU-minutes, 1.3% apart, but a third clean-clone run of the same decks took 123.0
+CPU-minutes and 25 min 35 s, above the 120 CPU-minutes. Every bench was slower in it alike (gainerr 38 s a run
+against 31, the stage 297 s against 271), so the host's spread is back, and it stands on ``signoff/pending``.
+Moving the comparator's own row to its offset deck (15 s a corner against 92) was tried and dropped, because the
+planted unmirrored drains leave the offset without mismatch inside its limit. The gain-error and stage decks are
+the first places to look for time, and the rows still to come (wake-up, power-down power, the half-rate gain, two
+more block configurations) need short decks.
 
 The gain-error runs are the largest share. Each one reads a netlist of about 700 transistors with their mismatch
 parameters (about 13 s of its time) and integrates five cycles with the clock's edges. What shortened the decks:

@@ -387,9 +387,10 @@ earlier rows keep the figures of the run with only the core drawn.
      - serious
      - CI stays at or under 30 minutes of wall time on 8 cores and 120 CPU-minutes, new rows run on short decks,
        and each new bench's CPU time is tabled before it lands.
-     - the CPU table in the design notes, section on CI time. Met: the clean-clone CI run took 24 min 15 s
+     - the CPU table in the design notes, section on CI time. Open: the clean-clone CI run took 24 min 15 s
        and 111.0 CPU-minutes on 8 cores, with the start-up row, its fault and three new block configurations in
-       it. About 9 CPU-minutes are left for the rows of the modes.
+       it, but a second run of the same decks took 123.0 CPU-minutes, so the budget stands on
+       ``signoff/pending`` until the gain-error and stage decks are shorter.
    * - DR35
      - The SC CMFB settles with an error that depends on corner and residue (-4.8 mV at tt with a 0.72 V residue,
        down to -24 mV at ff_cold_high), so a start-up window of 5 mV around vcm might never close.

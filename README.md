@@ -56,7 +56,8 @@ one of them simulates its extracted netlist (capacitance only). The bias and the
 schematics, and the routes between cells carry estimated loads. The netlist column names the drawn blocks that
 each row's bench holds. The model's rows run at tt only, as the specification compares the model with the
 transistors at the typical corner, and the logic's rows run once, as no SPICE corner bears on RTL. The flow times
-its own slow and fast Liberty corners. Every row is met but the 90 dB stretch gain, and `signoff/pending` is empty.
+its own slow and fast Liberty corners. Every row is met but the 90 dB stretch gain. `signoff/pending` holds two figures outside the rows: the CPU time of
+CI and the drawn comparators' decision timing.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -106,7 +107,9 @@ bench), and the CMFB's refresh capacitors back at 50 fF (start-up in 11 to 12 cy
 
 The clean-clone CI run with an empty HOME on 8 cores took 24 min 15 s of wall time and 111.0 CPU-minutes (user plus
 sys), against the limits of 30 minutes and 120 CPU-minutes that let a 2-core machine finish inside CI's 120
-minutes. The design notes, section on CI time, give each bench's share.
+minutes. A second run of the same decks took 25 min 35 s and 123.0 CPU-minutes, above the CPU limit, because
+every bench ran slower on the host, so the CPU budget stands on `signoff/pending` with the drawn comparators'
+decision timing. The design notes, section on CI time, give each bench's share.
 
 ## Building and testing
 

@@ -602,7 +602,7 @@ jobs: the stage deck now presets the CMFB and the gate shift and warms up for th
 (section on benches, the table's row on the stage's common-mode error). That took a stage run at tt from about
 330 to 212 s alone and the CI run's stage time from 15.7 to 12.1 minutes. The two runs with four drawn blocks
 took 109.6 and 111.0 CPU-minutes, 1.3% apart, but a third clean-clone run of the same decks took 123.0
-CPU-minutes and 25 min 35 s, above the 120 CPU-minutes. Every bench was slower in it alike (gainerr 38 s a run
+CPU-minutes and 25 min 35 s, above the 120 CPU-minutes, and a fourth 111.5 CPU-minutes and 24 min 2 s. Every bench was slower in it alike (gainerr 38 s a run
 against 31, the stage 297 s against 271), so the host's spread is back, and it stands on ``signoff/pending``.
 Moving the comparator's own row to its offset deck (15 s a corner against 92) was tried and dropped, because the
 planted unmirrored drains leave the offset without mismatch inside its limit. The gain-error and stage decks are

@@ -107,8 +107,8 @@ bench), and the CMFB's refresh capacitors back at 50 fF (start-up in 11 to 12 cy
 
 The clean-clone CI run with an empty HOME on 8 cores took 24 min 15 s of wall time and 111.0 CPU-minutes (user plus
 sys), against the limits of 30 minutes and 120 CPU-minutes that let a 2-core machine finish inside CI's 120
-minutes. A second run of the same decks took 25 min 35 s and 123.0 CPU-minutes, above the CPU limit, because
-every bench ran slower on the host, so the CPU budget stands on `signoff/pending` with the drawn comparators'
+minutes. Of two more runs of the same decks, one took 24 min 2 s and 111.5 CPU-minutes and the other 25 min
+35 s and 123.0 CPU-minutes, above the CPU limit, because every bench ran slower on the host, so the CPU budget stands on `signoff/pending` with the drawn comparators'
 decision timing. The design notes, section on CI time, give each bench's share.
 
 ## Building and testing

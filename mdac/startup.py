@@ -2,14 +2,12 @@
 
 import numpy as np
 
+from mdac.gain_error import STAGE_GAIN
 from mdac.runlog import BenchOutputError, figures, need, read_text, records, run_dir, run_post
-
-FULL_SCALE = 1.6
-BITS = 12
-GAIN = 4
+from mdac.stage_error import LSB
 
 # Half an LSB at the stage input is four times as much at the residue.
-RESIDUE_TOLERANCE = GAIN * 0.5 * FULL_SCALE / 2**BITS
+RESIDUE_TOLERANCE = STAGE_GAIN * 0.5 * LSB
 COMMON_MODE_TOLERANCE = 5e-3
 
 # The inputs take turns, and each one's settled values are the means of its conversions among the

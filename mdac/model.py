@@ -44,11 +44,15 @@ LOOP = re.compile(r"^loop cextra=0 crossing_mhz=(\S+) pm=(\S+)\s*$", re.MULTILIN
 
 # Decks
 
+def absolute_includes(text, folder):
+    """Every relative .include of text pointed at ROOT/folder."""
+    return re.sub(r"^\.include\s+(?![/$])(\S+)", lambda match: f".include {ROOT / folder / match.group(1)}", text,
+                  flags=re.MULTILINE)
+
+
 def top_level():
     """ip/mdac.spice as text, its own relative includes pointed at ip/ and $ROOT written out."""
-    text = (ROOT / "ip/mdac.spice").read_text().replace("$ROOT", str(ROOT))
-    return re.sub(r"^\.include\s+(?![/$])(\S+)", lambda match: f".include {ROOT / 'ip' / match.group(1)}", text,
-                  flags=re.MULTILINE)
+    return absolute_includes((ROOT / "ip/mdac.spice").read_text().replace("$ROOT", str(ROOT)), "ip")
 
 
 def bench_deck(name, header, netlist, replacements=()):
@@ -62,8 +66,7 @@ def bench_deck(name, header, netlist, replacements=()):
         body = re.sub(rf"^\.include\s+{re.escape(top)}\s*$", lambda match: top_level(), body, count=1,
                       flags=re.MULTILINE)
     body = body.replace("$ROOT", str(ROOT))
-    body = re.sub(r"^\.include\s+(?![/$])(\S+)", lambda match: f".include {ROOT / 'benches' / match.group(1)}",
-                  body, flags=re.MULTILINE)
+    body = absolute_includes(body, "benches")
     for old, new in replacements:
         if body.count(old) != 1:
             raise BenchOutputError(f"benches/{name}.spice holds '{old}' {body.count(old)} times, not once")

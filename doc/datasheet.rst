@@ -11,7 +11,7 @@ outputs are held at vcm. The falling clock edge opens the sampling switches, and
 StrongARM comparators compare the held input with the thresholds of a resistor ladder (+-0.1, +-0.3 and
 +-0.5 V). The decision logic registers their outputs, removes bubbles and drives the DAC selects. While the
 clock is low (phi2) one unit a side flips around the amplifier and each of the other three is switched to vrefp,
-vcm or vrefn, so the amplifier settles to the residue. The next stage samples it when phi2 falls. Because the
+vcm or vrefn, so the amplifier settles to the residue, which stays valid until phi2 starts to fall. Because the
 code is redundant, a threshold may be off by up to Vref/8 (100 mV at the input) and the residue still stays
 within +-0.8 V.
 
@@ -70,14 +70,17 @@ The pins are those of the top subcircuit ``mdac`` in ``ip/mdac.spice``.
      - logic reset, asserted low. It clears the code register to code 3 (D = 0) and all DAC selects.
    * - outp, outn
      - out
-     - residue, 4 vin - D Vref differential around vcm, valid when phi2 falls
+     - residue, 4 vin - D Vref differential around vcm, valid until phi2 starts to fall. This stage's own
+       switches open on that edge and the outputs move while it falls, so the next stage must hold the residue
+       with a switch that opens ahead of it (bottom-plate sampling, as this stage's phi1e leads phi1).
    * - code2 to code0
      - out
      - code D + 3, 0 to 6, code2 the MSB, CMOS levels from kit buffers. It is registered on the logic's latch,
        just after the sampling instant, and holds for the rest of the cycle.
    * - phi2, phi2b
      - out
-     - amplify phase and its complement, CMOS levels, for the next stage's sampling switches
+     - amplify phase and its complement, CMOS levels. The next stage can track the residue in phi2, but its
+       sampling instant must come ahead of phi2's falling edge (see outp, outn).
 
 Each code covers one interval of the input, and the residue is the input's distance from that interval's
 middle, times four.
@@ -193,7 +196,9 @@ four blocks extracted).
      - 55.6 ns
    * - clk rises
      - 100 ns
-   * - phi2 falls, the next stage holds the residue
+   * - phi2 falls, and this stage's flip-around switches, CMFB and gate shift open. The residue is valid until
+       phi2 starts to fall, so the next stage must hold it with a switch that opens ahead of this edge. The
+       function rows read it 2 ns before phi2 falls.
      - 100.7 ns
    * - phi1 rises, the next sample starts
      - 101.7 ns
@@ -364,12 +369,13 @@ The project's own rows:
      - Where
      - Netlist
      - Status
-   * - Gain over -0.8 to +0.8 V of output (gain_swing)
+   * - Gain over -0.8 to +0.8 V of output (gain_swing), with cmc held by the bench's servo, so the
+       common-mode loop is open
      - at least 74 dB
      - 75.53 dB
      - ss_cold, 85 C, 1.71 V
      - extracted core
-     - met
+     - met with cmc held, missed with the CMFB live at 1.71 V
    * - Residue gain error hot at low supply, no mismatch (gain_error_hot)
      - +-0.1%
      - -0.045%
@@ -507,7 +513,9 @@ from their schematics.
 
    Open-loop gain of the core against its differential output, at the tt trim code of 17, for every supply and
    temperature point at tt. Run: ``signoff sim signoff/mdac.toml ota_ac --corner tt``, extracted core. The
-   lowest point is 76.6 dB at +-0.8 V, 85 C, 1.71 V.
+   lowest point is 76.6 dB at +-0.8 V, 85 C, 1.71 V. The bench holds cmc with its servo's 1 F capacitor, so the
+   common-mode loop is open at the AC point and the outputs are free to move in common mode. With the CMFB
+   live the gain at +-0.8 V of output is lower, and at 1.71 V on the slow corner it misses 74 dB.
 
 .. figure:: settling.png
    :width: 600px

@@ -405,3 +405,9 @@ earlier rows keep the figures of the run with only the core drawn.
      - Hold phi1 for a counted number of cycles after pd falls, bring vbn up with vbp, and give wake-up the
        start-up row's 10-cycle limit.
      - open: power-down is not built.
+   * - DR37
+     - gain_swing holds cmc, so the CMFB loop is open. The pin table called the residue valid as phi2 falls,
+       where this stage's switches open.
+     - moderate
+     - The tables and pin table say both.
+     - documents only, not rerun.

@@ -3,8 +3,9 @@
 // The input is sampled on the falling edge of track with its sampled-charge noise, the six comparators decide on
 // the rising edge of strobe against their thresholds and offsets, and while amplify is high the residue settles
 // towards the charge balance of the flip-around array with each unit's own weight and the amplifier's gain at the
-// output it drives. The value at the falling edge of amplify (where the next stage samples) has slewed and then
-// followed a two-pole response for the time that amplify was high, and it is clipped at the amplifier's swing.
+// output it drives. The value at the falling edge of amplify (the next stage must sample just ahead of it) has
+// slewed and then followed a two-pole response for the time that amplify was high, and it is clipped at the
+// amplifier's swing.
 // Every number comes from a parameter file written from block runs (+model_parameters=FILE).
 
 `timescale 1ns / 1ps

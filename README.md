@@ -84,7 +84,7 @@ The project's own rows in the same run:
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Gain over -0.8 to +0.8 V of output | at least 74 dB | 75.53 dB | ss_cold, 85 C, 1.71 V | extracted core | met |
+| Gain over -0.8 to +0.8 V of output, cmc held by the bench's servo (common-mode loop open) | at least 74 dB | 75.53 dB | ss_cold, 85 C, 1.71 V | extracted core | met with cmc held, missed with the CMFB live at 1.71 V |
 | Gain error hot at low supply, no mismatch | +-0.1% | -0.045% | ss_cold, 85 C, 1.71 V | extracted sampler and core | met |
 | Gate shift from its reference | +-16 mV | -12.5 mV | ff_hot | extracted sampler and core | met |
 | Start-up cycles after a 1 us supply ramp, no preset | at most 10 | 7 | every corner | extracted sampler and core | met |

@@ -450,10 +450,10 @@ The project's own rows:
      - met
 
 Each drawn block also has a sign-off of its own (``signoff/core.toml``, ``signoff/sampler.toml``,
-``signoff/comparator.toml`` and ``signoff/ladder.toml``). DRC (KLayout and Magic) and LVS are clean for all four.
-The core's extracted gain after trim is at least 83.75 dB over the 27 points, the sampler's break-before-make
-holds at every corner on a deck of the sampler alone, the six comparators on the drawn ladder decide right at
-5 mV from every threshold, and the ladder draws at most 13.0 uA.
+``signoff/comparator.toml`` and ``signoff/ladder.toml``). The sign-off's DRC (KLayout and Magic) and LVS are clean
+for all four. The core's extracted gain after trim is at least 83.75 dB over the 27 points, the sampler's
+break-before-make holds at every corner on a deck of the sampler alone, the six comparators on the drawn ladder
+decide right at 5 mV from every threshold, and the ladder draws at most 13.0 uA.
 
 Trim
 ----

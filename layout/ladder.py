@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from primitives import MCON_PITCH, PLATE_ENCLOSURE, SHARED_GAP, TAP, Drawing, mim_unit, top_pad
+from primitives import IMPLANT, MCON_PITCH, PLATE_ENCLOSURE, SHARED_GAP, TAP, Drawing, mim_unit, top_pad
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ladder.gds"
 
@@ -19,7 +19,6 @@ PITCH = 1170
 HEAD_METAL = 590
 METAL = (BODY // 2 - 55, BODY // 2 + 2050)   # met1 of a head, from the body outwards
 RPM_MARGIN = (290, 200)
-IMPLANT = 110
 NPC = 95
 
 RING_GAP = 1000         # rpm to the substrate ring
@@ -94,7 +93,7 @@ def main():
     inner = rpm.enlarged(RING_GAP, RING_GAP)
     band = db.Region(ring) - db.Region(inner)
     drawing.region("tap", band)
-    drawing.region("psdm", band.sized(IMPLANT) + db.Region(rpm))
+    drawing.region("psdm", band.sized(IMPLANT) + db.Region(rpm))   # psdm 125 nm beyond the tap, the kit's least enclosure
     drawing.region("li", band)
     drawing.region("met1", band)
     for x0, y0, x1, y1 in ((ring.left, ring.bottom, ring.right, inner.bottom), (ring.left, inner.top, ring.right, ring.top)):

@@ -97,8 +97,8 @@ The project's own rows in the same run:
 | DAC break-before-make | no overlap | none | every corner | extracted sampler, schematic clock generator | met |
 | DNL of the model with the sampler's unit weights | +-0.5 LSB | 0.137 LSB | tt | model on a run of the extracted sampler | met |
 
-Each drawn block is also signed off on its own, with DRC (KLayout and Magic) and LVS clean. The core's
-configuration holds its open-loop gain after trim (83.75 dB at ss_cold, 85 C, 1.71 V), the sampler's its
+Each drawn block is also signed off on its own, with the sign-off's DRC (KLayout and Magic) and LVS clean. The
+core's configuration holds its open-loop gain after trim (83.75 dB at ss_cold, 85 C, 1.71 V), the sampler's its
 break-before-make on a deck of the sampler alone, the comparator's its decisions at 5 mV (with the drawn ladder),
 and the ladder's its current. Every planted fault is caught: shorted nets in the core (LVS), uncrossed followers
 (the core's gain row, 71.4 dB), an input pair's drains left unmirrored in the comparator's drawing (its decisions

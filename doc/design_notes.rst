@@ -1322,6 +1322,12 @@ taps all leave at the top, at places mirrored about the centre. Each tap climbs 
 and runs out to its decoupling capacitor. The capacitors stand in a row above the ladder on one vss bottom plate,
 r1 to r6 from left to right, and the outer taps take the lower tracks, so no track crosses another tap.
 
+The substrate ring's psdm reaches 125 nm beyond the tap on both of its edges, as the kit's enclosure rule asks, and
+takes this margin from the primitives (``IMPLANT``) like every guard ring of the other blocks. The sign-off's DRC
+does not see this rule, because the kit's KLayout deck runs its front-end rules only with ``FEOL`` set, so the
+margin is held by the shared constant. We checked it with a copy of that deck with ``FEOL`` on, which reports no
+psdm enclosure error on the ladder.
+
 Matching in the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -93,7 +93,7 @@ def main():
     inner = rpm.enlarged(RING_GAP, RING_GAP)
     band = db.Region(ring) - db.Region(inner)
     drawing.region("tap", band)
-    drawing.region("psdm", band.sized(IMPLANT) + db.Region(rpm))   # psdm 125 nm beyond the tap, the kit's least enclosure
+    drawing.region("psdm", band.sized(IMPLANT) + db.Region(rpm))
     drawing.region("li", band)
     drawing.region("met1", band)
     for x0, y0, x1, y1 in ((ring.left, ring.bottom, ring.right, inner.bottom), (ring.left, inner.top, ring.right, ring.top)):

@@ -389,8 +389,8 @@ earlier rows keep the figures of the run with only the core drawn.
        and each new bench's CPU time is tabled before it lands.
      - the CPU table in the design notes, section on CI time. Open: the clean-clone CI run took 24 min 15 s
        and 111.0 CPU-minutes on 8 cores, with the start-up row, its fault and three new block configurations in
-       it, and a later one 111.5, but other runs of the same decks took 123.0, 157.5, 179.7 and 153.0 CPU-minutes
-       (39 min 11 s and 31 min 39 s of wall time for the last two), so the budget stands on
+       it, and a later one 111.5, but other runs of the same decks took 123.0, 157.5, 179.7, 153.0 and 158.5
+       CPU-minutes (39 min 11 s, 31 min 39 s and 33 min 38 s of wall time for the last three), so the budget stands on
        ``signoff/pending`` until the gain-error and stage decks are shorter.
    * - DR35
      - The SC CMFB settles with an error that depends on corner and residue (-4.8 mV at tt with a 0.72 V residue,
